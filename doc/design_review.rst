@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by working concrete cases through it at the worst corner. A second round of cases came later, again from the plan and the specification alone. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures name the run that made them; "schematic" means the transistor netlists without extraction.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Power at typical with a checkerboard read and write every cycle comes to 3.1 to 3.7 mW against the 3.0 mW limit, mostly from 16 latches switching about 250 fF each and ridge_cal's flip-flops clocked all the time.
+     - Serious
+     - SAE is a pulse that ends once the output latch has captured and the RWL ends with it, and ridge_cal's clock stops at CAL_DONE. Not enough: the integrating nodes come out at about 145 fF, the trim bank alone being 82 fF of it, and a slice takes 0.95 to 0.99 pJ a decision. The power row is open, with the analysis and one recorded attempt in doc/failures.md.
+     - Row power (macro at tt, 4.26 mW). Latch energy from the read bench at tt (``signoff sim signoff/ridge_sense.toml read --corner tt``: 954 fJ reading a 1, 988 fJ reading a 0, and 2.66 pJ a cycle in the SAE chain).
+   * - R2
+     - A 300 ns transient of a 5,000-device macro takes about 20 minutes a corner, so CI overruns 30 minutes.
+     - Serious
+     - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). The run still takes 14.3 minutes of CPU at tt, over the 10 minute aim.
+     - The macro's CPU time at tt, in the closing note of this change.
+   * - R3
+     - At fs_hot a pure-NMOS read stack is slow while a CMOS delay chain is fast, so the RBL swing at SAE falls to about 125 mV and the read-1 margin to 5 to 18 mV.
+     - Serious
+     - The SAE chain's falling edges pass through two series NMOS sized like the read stack. The read-1 budget is set at fs_hot and ss_cold.
+     - Row function at fs_hot. Read bench at fs_hot (read-1 margin at the SAE instant).
+   * - R4
+     - Leaving SLEEP, VREF recovers through the ladder with a time constant of 2 to 8 ns, so the first reads can fail.
+     - Serious
+     - The ladder is cut at its bottom, so VREF rests at VDD in sleep. RE stays low for a wake time of 8 cycles.
+     - The macro pattern enters SLEEP with CLK stopped, waits 8 cycles with RE low and then reads three rows, at every corner.
+   * - R5
+     - With write latches open while CLK is low, the new data reaches WBL while the old row's WWL is still high at ss_cold, so the old row takes the next word.
+     - Serious
+     - D, WA and WE are flip-flops on the CLK rise.
+     - The macro pattern writes a word whose D changes 0.15 ns after the CLK rise and reads back the word captured at the rise.
+   * - R6
+     - The SAR stops on the last code before the sign flips, so the residual is up to one LSB, and unscaled switch parasitics bend the 31 to 32 step.
+     - Minor
+     - One LSB is budgeted. Every bit is built of repeated unit capacitors whose switch fingers scale with the weight.
+     - Project row trim_lsb (at most 4 mV at every corner) and row offset_trimmed.
+   * - R7
+     - Calibration does not see the RWL's overlap kick or the precharge device's turn-off charge.
+     - Minor
+     - The calibration switch is a PMOS the size of the precharge device on the same phase. The offset bench measures the trimmed offset in read configuration, with the RWL of a cell storing 0 firing.
+     - Row offset_trimmed.
+   * - R8
+     - A trim bank with its two sides exchanged still gives 85 mV of span when the span is taken as a magnitude.
+     - Minor
+     - span_mv is signed with the design's polarity, so an exchanged bank gives a negative span.
+     - Row trim_span. The planted fault with the sides exchanged is not built yet and is on the pending list.
+   * - R9
+     - After a 0 is written over a 1, the read cell's stack node sits near 0 V and takes charge from the RBL when the RWL rises.
+     - Minor
+     - Budgeted. With the 0.42 um read stack the share is 9.1 mV at fs_hot and 11.2 mV at ff_hot (ad-hoc column run).
+     - The macro's inverse pass writes a 0 over every stored 1 and reads it back, at every corner.
+   * - R10
+     - An SAE chain gated by an unlatched RE drops a real read when RE falls before SAE.
+     - Minor
+     - The SAE chain takes REL and CALL from the read decoder's latches.
+     - Row function, every corner.
+   * - R11
+     - A ladder fault moves the model and the transistors alike, so no gated figure moves.
+     - Minor
+     - The project's own rows on the model's read margins gate at every corner, and the circuit fault aimed at them is an SAE chain two stages short.
+     - Not built yet: the model and its fault are on the pending list.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The WWL drivers open at the CLK rise while the WA and WE flip-flops and the predecode still select the previous row, and the D flip-flops already swing WBL to new data. It held for the plan: with the enable taken straight from CLK, the enable led the settled predecode by 0.16 to 0.25 ns at tt and ff_hot, and an unselected wordline rose to 0.59 V at tt (0.33 V at ff_hot). No word was lost without mismatch, which is why a corner run alone would pass.
+     - Serious
+     - The WWL enable starts from CLK through a 16-stage delay of equal widths and ends with the CLK fall. It then trails the settled predecode by 0.13 ns at ff_hot and up to 0.41 ns at ss_cold, and unselected wordlines stay under 7 mV at all five corners.
+     - The macro pattern follows the last write with WE low, the same row on WA and inverted D, and reads that row back after sleep; during the wake time it writes one row and then drops WE with a new row and inverted data.
+   * - S2
+     - A full swing of a write bitline couples into the floating RBL in the same cycle, and neither budget carried it. It held: with a VSS wire between the RBL and each write bitline, the residual coupling of 0.4 fF moves the RBL by 16 mV at 1.62 V and 20 mV at 1.98 V when one write bitline swings alone (ad-hoc column run). WBL and WBLB swing in opposite directions, so they cancel when their edges line up.
+     - Minor
+     - rf_array carries the RBL-to-WBL and RBL-to-WBLB capacitors, and both read margins carry a 16 mV term. The read-0 margin at the SAE instant is 125 mV at tt (read bench).
+     - Every macro cycle reads one row while writing another with the write bitlines swinging, at every corner.
+   * - S3
+     - Codes set at -40 C and 1.62 V and held while the part warms to 85 C and 1.98 V, since the trim's strength follows the overdrive while the offset it cancels does not.
+     - Minor
+     - None needed so far: the residual after the move in either direction stays within the limit (at most 3.63 mV on two mismatch samples at tt, against 5 mV). The case is kept as a project row.
+     - Project row offset_drift, which calibrates at one extreme and reads at the other with the codes held, both ways.
+   * - S4
+     - A short SAE pulse can end before a near-balanced calibration decision resolves, so the SAR records the previous trial's decision. It held: a read-length pulse at ss_cold left the old Q once in two decisions placed 0.4 mV from the trip after the opposite decision.
+     - Minor
+     - While CAL is high, SAE stays asserted until CLK falls. Both such decisions then reach Q, resolving 1.37 ns after SAE at ss_cold.
+     - Project row calibration_stale_decision at tt and ss_cold.
