@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# The layout scripts need the klayout module.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# A macro run holds about 4 GB, so five at a time fit a 24 GB machine.
-JOBS ?= 5
+# The five macro runs hold about 4 GB each, so eight jobs still fit a 24 GB machine.
+JOBS ?= 8
 
-.PHONY: all rtl array check-generated tt test clean
+.PHONY: all rtl array layout check-generated tt test clean
 
-all: rtl array
+all: rtl array layout
 
 # CALIBRATION LOGIC FOR D_COSIM
 rtl: build/rtl/ridge_cal_cosim
@@ -15,22 +17,28 @@ build/rtl/ridge_cal_cosim: rtl/ridge_cal.sv rtl/ridge_cal_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # GENERATED NETLISTS
-array: cells/rf_array.spice cells/ridge_sense.spice benches/macro.sp
+array: cells/rf_array.spice cells/ridge_sense.spice benches/macro.sp benches/write_race.sp
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $< > $@
 
-benches/macro.sp: benches/macro.py
+benches/%.sp: benches/%.py
 	$(PYTHON) $< > $@
 
 # The committed netlists and decks must equal what their scripts type out now.
 check-generated:
 	mkdir -p build/generated
-	for script in cells/rf_array.py cells/ridge_sense.py benches/macro.py; do \
+	for script in cells/rf_array.py cells/ridge_sense.py benches/macro.py benches/write_race.py; do \
 	  $(PYTHON) $$script > build/generated/out.spice || exit 1; \
 	  cmp -s build/generated/out.spice $${script%.py}.$$(case $$script in benches/*) echo sp;; *) echo spice;; esac) \
 	    || { echo "$$script: committed output is stale"; exit 1; }; \
 	done
+
+# DRAWN BLOCKS
+layout: build/layout/sense_slice.gds
+
+build/layout/sense_slice.gds: layout/sense_slice.py cells/sense_slice.spice
+	$(LAYOUT_PYTHON) layout/sense_slice.py
 
 # RUNS
 tt: all

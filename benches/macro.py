@@ -5,6 +5,8 @@ TRIM_BITS = 6
 PERIOD_NS = 5.0
 EDGE_NS = 0.1
 SUPPLY_RAMP_NS = 10.0
+SUPPLY_PINS = ["VDD_ARRAY", "VDD_SENSE", "VDD_CHAIN", "VDD_READ", "VDD_WRITE", "VDD_REF"]
+POWER_FIGURES = ["array", "sense", "chain", "read_decoder", "write_path", "ladder"]
 FIRST_RISE_NS = 20.0
 SOURCE_OHMS = 500
 Q_LOAD_FF = 10
@@ -159,7 +161,10 @@ def main():
     out.append("* CORE")
     trims = " ".join(f"TRIM{k}" for k in range(COLUMNS * TRIM_BITS))
     outputs = " ".join(f"Q{k}" for k in range(COLUMNS))
-    out.append("Xcore VDD 0 CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 "
+    out.append("* one ammeter for each supply pin of the core")
+    for name in SUPPLY_PINS:
+        out.append(f"V{name.lower()} VDD {name} 0")
+    out.append("Xcore " + " ".join(SUPPLY_PINS[:1] + ["0"] + SUPPLY_PINS[1:]) + " CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 "
                + " ".join(f"D{k}" for k in range(COLUMNS))
                + f" SLEEP CAL {trims} {outputs} ridge_sense")
     for bit in range(COLUMNS):
@@ -193,7 +198,8 @@ def main():
     out.append(".option klu reltol=2e-3")
     out.append(f".tran 50p {end_ns:.1f}n 0 200p")
     out.append(".control")
-    out.append("save v(CLK) v(CAL_DONE) " + " ".join(f"v(Q{k})" for k in range(COLUMNS)) + " i(Vsupply)")
+    out.append("save v(CLK) v(CAL_DONE) " + " ".join(f"v(Q{k})" for k in range(COLUMNS)) + " i(Vsupply) "
+               + " ".join(f"i(V{name.lower()})" for name in SUPPLY_PINS))
     out.append("run")
     out.append("let vmid = vdd_level/2")
     out.append("")
@@ -247,6 +253,11 @@ def main():
     out.append(f"meas tran supply_current avg i(Vsupply) from={rise_ns(first + 1):.3f}n to={rise_ns(last):.3f}n")
     out.append("let power_mw = -supply_current*vdd_level*1e3")
     out.append("print power_mw")
+    window = f"from={rise_ns(first + 1):.3f}n to={rise_ns(last):.3f}n"
+    for name, figure in zip(SUPPLY_PINS, POWER_FIGURES):
+        out.append(f"meas tran {figure}_current avg i(V{name.lower()}) {window}")
+        out.append(f"let {figure}_mw = {figure}_current*vdd_level*1e3")
+        out.append(f"print {figure}_mw")
     out.append(".endc")
     out.append(".end")
     print("\n".join(out))

@@ -27,24 +27,24 @@ XPCGN3 PCHE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XPCGP1 XPCGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate
 XPCGP2 XPCGM2 CALL XPCGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate
 XPCGP3 PCHE SAED XPCGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate
-XPCBN PCHB PCHE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 precharge gates and 56 um of wire, 55 fF
-XPCBP PCHB PCHE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 precharge gates and 56 um of wire, 55 fF
+XPCBN PCHB PCHE VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 16 precharge gates and 448 um of wire, 133 fF
+XPCBP PCHB PCHE VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 16 precharge gates and 448 um of wire, 133 fF
 XCAGN1 CALE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
 XCAGN2 CALE CALLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
 XCAGN3 CALE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
 XCAGP1 XCAGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate
 XCAGP2 XCAGM2 CALLB XCAGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate
 XCAGP3 CALE SAED XCAGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate
-XCABN CALB CALE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 calibration gates and 56 um of wire, 35 fF
-XCABP CALB CALE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 calibration gates and 56 um of wire, 35 fF
+XCABN CALB CALE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 calibration gates and 448 um of wire, 111 fF
+XCABP CALB CALE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 calibration gates and 448 um of wire, 111 fF
 XTHGN1 THE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
 XTHGN2 THE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
 XTHGN3 THE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
 XTHGP1 XTHGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate, one input tied off to match the others
 XTHGP2 XTHGM2 SAED XTHGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate, one input tied off to match the others
 XTHGP3 THE VSS XTHGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate, one input tied off to match the others
-XTHBN THB THE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 threshold gates and 56 um of wire, 55 fF
-XTHBP THB THE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 threshold gates and 56 um of wire, 55 fF
+XTHBN THB THE VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 16 threshold gates and 448 um of wire, 133 fF
+XTHBP THB THE VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 16 threshold gates and 448 um of wire, 133 fF
 
 * TRACKING DELAY
 * Each falling edge of the rising clock passes through two series NMOS of the read stack's size,
@@ -163,8 +163,8 @@ XSA1N SA1 SAEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSA1P SA1 SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper by about three
 XSA2N SA2 SA1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ taper by about three
 XSA2P SA2 SA1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ taper by about three
-XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 16 latches and 56 um of wire, 380 fF
-XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 latches and 56 um of wire, 380 fF
+XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 16 latches and 448 um of wire, 420 fF
+XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 latches and 448 um of wire, 420 fF
 
 * RWLEN
 XRWIN ENDB W14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

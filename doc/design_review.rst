@@ -18,18 +18,18 @@ First round
    * - R1
      - Power at typical with a checkerboard read and write every cycle comes to 3.1 to 3.7 mW against the 3.0 mW limit, mostly from 16 latches switching about 250 fF each and ridge_cal's flip-flops clocked all the time.
      - Serious
-     - SAE is a pulse that ends once the output latch has captured and the RWL ends with it, and ridge_cal's clock stops at CAL_DONE. Not enough: the integrating nodes come out at about 145 fF, the trim bank alone being 82 fF of it, and a slice takes 0.95 to 0.99 pJ a decision. The power row is open, with the analysis and one recorded attempt in doc/failures.md.
-     - Row power (macro at tt, 4.26 mW). Latch energy from the read bench at tt (``signoff sim signoff/ridge_sense.toml read --corner tt``: 954 fJ reading a 1, 988 fJ reading a 0, and 2.66 pJ a cycle in the SAE chain).
+     - SAE is a pulse that ends once the output latch has captured, and ridge_cal's clock stops at CAL_DONE. The trim units are three 1 x 1 um MIMs in series with floating off units, so each integrating node needs less capacitance for the same step, and the input pair was cut to two fingers of 1.75 um. Power at tt is 2.95 mW, within the limit but not with the 10% margin aimed for. Nine attempts are recorded in doc/failures.md.
+     - Row power (macro at tt in ``signoff run signoff/ridge_sense.toml``, 2.95 mW, with the per-supply breakdown in the README). Latch energy from the read bench at tt (``signoff sim signoff/ridge_sense.toml read --corner tt --samples 0``: 507 fJ reading a 1 and 391 fJ reading a 0 on the schematic).
    * - R2
      - A 300 ns transient of a 5,000-device macro takes about 20 minutes a corner, so CI overruns 30 minutes.
      - Serious
-     - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). The run still takes 14.3 minutes of CPU at tt, over the 10 minute aim.
-     - The macro's CPU time at tt, in the closing note of this change.
+     - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). With the three-MIM trim units the macro still takes about 19 minutes at tt when five run at once, over the 10 minute aim, so the five macro runs set CI's length.
+     - The wall time of the clean-clone CI run, in the closing note of this change.
    * - R3
      - At fs_hot a pure-NMOS read stack is slow while a CMOS delay chain is fast, so the RBL swing at SAE falls to about 125 mV and the read-1 margin to 5 to 18 mV.
      - Serious
      - The SAE chain's falling edges pass through two series NMOS sized like the read stack. The read-1 budget is set at fs_hot and ss_cold.
-     - Row function at fs_hot. Read bench at fs_hot (read-1 margin at the SAE instant).
+     - Row function at fs_hot. Project rows read1_margin and read0_margin, at least 40 mV at the SAE instant with 12 mismatch samples at every corner (read bench; worst 129 and 111 mV, both at fs_hot).
    * - R4
      - Leaving SLEEP, VREF recovers through the ladder with a time constant of 2 to 8 ns, so the first reads can fail.
      - Serious
@@ -54,7 +54,7 @@ First round
      - A trim bank with its two sides exchanged still gives 85 mV of span when the span is taken as a magnitude.
      - Minor
      - span_mv is signed with the design's polarity, so an exchanged bank gives a negative span.
-     - Row trim_span. The planted fault with the sides exchanged is not built yet and is on the pending list.
+     - Row trim_span, and the planted fault tests/faults/trim_sides_exchanged.patch, which exchanges the two sides and is caught by trim_span (faults check of ``signoff run signoff/ridge_sense.toml``).
    * - R9
      - After a 0 is written over a 1, the read cell's stack node sits near 0 V and takes charge from the RBL when the RWL rises.
      - Minor
@@ -87,7 +87,7 @@ Second round
      - The WWL drivers open at the CLK rise while the WA and WE flip-flops and the predecode still select the previous row, and the D flip-flops already swing WBL to new data. It held for the plan: with the enable taken straight from CLK, the enable led the settled predecode by 0.16 to 0.25 ns at tt and ff_hot, and an unselected wordline rose to 0.59 V at tt (0.33 V at ff_hot). No word was lost without mismatch, which is why a corner run alone would pass.
      - Serious
      - The WWL enable starts from CLK through a 16-stage delay of equal widths and ends with the CLK fall. It then trails the settled predecode by 0.13 ns at ff_hot and up to 0.41 ns at ss_cold, and unselected wordlines stay under 7 mV at all five corners.
-     - The macro pattern follows the last write with WE low, the same row on WA and inverted D, and reads that row back after sleep; during the wake time it writes one row and then drops WE with a new row and inverted data.
+     - The macro pattern follows the last write with WE low, the same row on WA and inverted D, and reads that row back after sleep; during the wake time it writes one row and then drops WE with a new row and inverted data. Project row write_unselected_wordline holds the highest unselected WWL to 200 mV with 12 mismatch samples at ss_cold and ff_hot (write_race bench). With the enable taken straight from CLK in a scratch copy, the same bench gives 1.27 V at tt.
    * - S2
      - A full swing of a write bitline couples into the floating RBL in the same cycle, and neither budget carried it. It held: with a VSS wire between the RBL and each write bitline, the residual coupling of 0.4 fF moves the RBL by 16 mV at 1.62 V and 20 mV at 1.98 V when one write bitline swings alone (ad-hoc column run). WBL and WBLB swing in opposite directions, so they cancel when their edges line up.
      - Minor

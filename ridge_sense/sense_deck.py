@@ -11,10 +11,12 @@ STEP_AFTER_RISE_NS = 0.33  # the switches are open at every corner, and SAE is a
 STEP_END_NS = 2.9  # the step falls while precharge and the switches are on again
 
 # each slice's input capacitance on the shared lines, from an AC run, for the other 15 slices,
-# and 56 um of wire at 0.2 fF/um
-SLICE_PIN_FF = {"SAE": 23.2, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
-WIRE_FF = 11.2
-RBL_WIRE_FF = 8.0
+# and the 448 um sense row at 0.2 fF/um
+SLICE_PIN_FF = {"SAE": 20.6, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
+WIRE_FF = 89.6
+VREF_FF = 91.6
+# 40 um of column and the 204 um fan-out to the sense row
+RBL_WIRE_FF = 48.8
 STEP_FF = 2.0
 RWL_WIRE_FF = 11.2
 Q_LOAD_FF = 10.0
@@ -69,7 +71,7 @@ def circuit(read_row=0, cosim=None, read_value=0, slice_supply="VDD", chain_supp
     for pin in ("SAE", "PCHB", "CALB", "THB"):
         lines.append(f"C_{pin} {pin} 0 {line_load_ff(pin):.1f}f")
     lines += [
-        "C_VREF VREF 0 13.2f",
+        f"C_VREF VREF 0 {VREF_FF:g}f",
         "C_RWLEN RWLEN 0 8f",
         f"C_Q Q 0 {Q_LOAD_FF:g}f",
         "",

@@ -28,25 +28,47 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-All figures are from `signoff run -j 5 signoff/ridge_sense.toml` on this change (the second half of `make test`). Every block is simulated as transistors from its SPICE netlist with estimated wire loads; nothing is extracted yet. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim.
+The figures in the table are from `signoff run -j 5 signoff/ridge_sense.toml` on this change (the second half of `make test`), except offset drift, whose first sample in that run was stopped when its ngspice session hung after the calibration phase; its figure is from `signoff sim signoff/ridge_sense.toml drift --corner tt --schematic` on the same tree. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below).
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
 | Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 2.00 ns | ss_cold | transistors (slice not yet drawn) |
+| Read access, clock to valid Q | at most 3.0 ns | 1.74 ns | ss_cold | transistors with logic, schematic slice |
 | Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 3.40 mV | ff_hot | transistors |
-| Sense offset before calibration, 12 samples a corner | reported | 23.1 mV | | transistors |
-| Trim span, the smaller sign | at least 60 mV | 66.6 mV | ff_hot | transistors |
-| Trim step (project row) | at most 4 mV | 3.72 mV | ss_cold | transistors |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.45 mV | ff_hot | schematic |
+| Sense offset before calibration, 12 samples a corner | reported | 41.2 mV | ff_hot | schematic |
+| Trim span, the smaller sign | at least 60 mV | 75.9 mV | sf_cold | schematic |
+| Trim step, largest across the carries (project row) | at most 4 mV | 3.33 mV | tt | schematic |
 | Hold SNM, 30 samples a corner | at least 200 mV | 475 mV | sf_cold | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 416 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 4.26 mW (missed) | tt | transistors |
-| Standby current (stretch) | at most 2 uA | 34.7 uA (missed) | ff_hot | transistors |
-| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 3.63 mV | tt | transistors |
-| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | transistors |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.95 mW | tt | transistors with logic |
+| Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 129 mV | fs_hot | schematic |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 111 mV | fs_hot | schematic |
+| Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot | schematic |
+| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 2.97 mV | tt | schematic |
+| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
 
-The read-path model, the logic's own bench and flow, the drawn slice and the planted faults are not built yet, and are listed in signoff/pending with the power and standby rows.
+Power at tt is 2.95 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
+
+| Part | Power |
+|---|---|
+| 16 sense slices with their bitline and threshold restore | 1.690 mW |
+| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.620 mW |
+| Write path (write decoder and 16 write drivers) | 0.462 mW |
+| Read decoder and read wordlines | 0.103 mW |
+| Reference ladder | 0.043 mW |
+| Array | 0.026 mW |
+
+The attempts that brought it from 4.26 mW are recorded in doc/failures.md under "Power over the limit". The three corner crossings outside the locked corners are in doc/corners.md.
+
+## Drawn sense slice
+
+layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,899 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.75 ns at tt and 0.55 ns at ff_hot, and 1.24 ns at ss_cold against the project's 1 ns row.
+
+The extracted slice does not hold the trim yet. With its layout key in a scratch copy of signoff/ridge_sense.toml, the trim span is 50.0 mV at ff_hot, 44.3 mV at sf_cold and 54.9 mV at ss_cold, and a decision at tt draws 624 and 621 fJ instead of 507 and 391 fJ. XR and XT each carry about 36 fF of wiring, which the schematic's node budget lacks. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
+
+![Sense slice layout](doc/sense_slice_layout.png)
 
 ## Set-up
 
@@ -57,7 +79,7 @@ make tt      # the whole circuit at typical: calibration, checkerboard, sleep an
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Verilator and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
+`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Verilator, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. The layout script needs the klayout Python module, which `.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
 
 ## Layout of the project
 
@@ -65,11 +87,12 @@ make test    # pytest, then signoff run on each configuration in signoff/
 |---|---|
 | cells/ | One block a file, SPICE on nfet_01v8 and pfet_01v8. rf_array.spice and ridge_sense.spice are typed out by the scripts beside them |
 | rtl/ | ridge_cal.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches; macro.sp is typed out by macro.py |
+| benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
 | ridge_sense/ | Measurement code: SNM, write margin, trip-point searches |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design failures |
+| layout/ | The drawn sense slice (klayout.db) and its PNG script |
+| signoff/ | The configurations, the locked limits, the pending list and the corner crossings |
+| doc/ | The design review table, the design failures, the corner crossings and the slice's layout plot |
 
 ## Ports
 

@@ -41,7 +41,16 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **The core came out unpowered.** ngspice 45 loses a port named VDD that stands beyond the hundredth place of a subcircuit line, because it matches the vdd parameter there, so the first macro run at tt read every bit wrong with no error. Fix: the core's port list starts with VDD and VSS.
 - **Threshold dummies copied the old read stack.** TH carried 16 drains of the first cut's 0.84 um read device after the cell moved to 0.42 um, so the two latch inputs no longer matched. Fix: the dummy copies the 0.42 um drains.
 
-## Open: power over the limit
+## Power over the limit
 
-- **Power at typical is 4.26 mW against 3.0 mW** (macro at tt, schematic). A slice takes 0.95 to 0.99 pJ a decision from its supply (read bench at tt), about 3.1 mW for 16 latches at 200 MHz, and the SAE chain 2.66 pJ a cycle (0.53 mW). Each integrating node carries about 145 fF, 82 fF of it the connected half of the trim bank, and both nodes swing nearly to VSS before SAE ends.
+- **Power at typical was 4.26 mW against 3.0 mW** (macro at tt, schematic, first cut). A slice took 0.95 to 0.99 pJ a decision from its supply (read bench at tt), about 3.1 mW for 16 latches at 200 MHz, and the SAE chain 2.66 pJ a cycle (0.53 mW). An AC probe put 139 fF on each integrating node at code 32, of which 84 fF was the connected half of the bank, 42 fF the junctions of the trim switches and the shorting devices, and 13 fF the latch itself. Both nodes swing nearly to VSS before SAE ends.
 - **Attempt 1, tail cut at the decision.** A series device in the latch's tail, turned off by the NOR of the inverted outputs once either output had fallen, stopped the integrating nodes short of VSS. The energy fell from 954 to 900 fJ reading a 1 and from 988 to 778 fJ reading a 0, the decision slowed by 70 ps at tt, and the trim span at ff_hot fell to 59.2 mV, under the 60 mV limit. Not kept.
+- **Attempt 2, series units with floating off units.** Each unit became two 1 x 1 um MIMs in series (1.33 fF), and an off unit was left floating from its node instead of shorted, its bottom plate reset to VDD through one node a side. The node fell to 65 fF and the energy to 689 and 578 fJ (read bench at tt), but the carries grew to 12.4 mV at ff_hot: the shared reset node joined every off unit through a single-finger device, so the junctions loading a floating unit did not scale with its weight. The reset was first gated by PCHB, which stays high during calibration, so off units were never reset there; SAE gates it now.
+- **Attempt 3, reset devices scaled with the weight.** The device that joins an off unit to the reset node got 2^k fingers. The steps came back to 2.1 mV at ff_hot and 2.3 mV at ss_cold, at 697 and 654 fJ, but the span at ff_hot fell to 56.0 mV, because a floating unit still loads its node through its junctions.
+- **Attempt 4, a smaller input pair.** The pair went from 7 to 3 fingers of 2 um, which raises its overdrive and so the trip shift for a given imbalance, and the node resets from 6 to 3 um. Span 98.2 mV at ff_hot, largest step 3.77 mV, energy 608 and 539 fJ at tt. At sf_cold the step from code 0 to 1 was 9.1 mV: a minimum reset device could not bring the whole off bank of code 0 back to VDD within the cycle with slow PMOS at -40 C. A 1 um reset device gives 2.8 mV there. The macro at tt then drew 3.21 mW: sense slices 2.12, SAE chain 0.45, write path 0.46, read decoder 0.10, ladder 0.04 and array 0.03 mW. Kept until attempt 9.
+- **Attempt 5, integrating nodes reset through the latch.** With the node resets removed, the nodes come back only to a threshold below VDD through the cross-coupled NMOS, and a decision drew 407 and 348 fJ instead of 602 and 540 fJ (read bench at tt, one sample). Both nodes still fall to VSS within 0.6 ns of SAE at every pulse width tried (0.58 to 0.74 ns), so the swing, not the pulse, sets the energy. The trim fell apart: with the tail reset to VDD the pair conducts backwards into the nodes at the start of each decision, the mid-code trip moved to 69 mV at tt and 128 mV at ss_cold, and the code 63 search did not converge at any corner. Not kept.
+- **Attempt 6, NMOS resets for the nodes and the tail.** The nodes and the tail were reset by NMOS devices from VDD, gated by a local inverse of SAE, so the pair no longer conducts backwards. A decision drew 515 and 345 fJ at tt and the trim at tt was sound (span 77.2 mV, step 2.76 mV), but an NMOS reset never settles: each node creeps towards its level at a rate set by its own capacitance, so the level at the next SAE depends on the code. The step across the major carry grew to 6.33 mV at ss_cold and the span fell to 56.1 mV at sf_cold; with the tail left on its PMOS reset the code 0 search did not converge at ss_cold, and a 4 um pair raised the sf_cold step to 6.53 mV. Not kept.
+- **Attempt 7, a shared reset level a threshold below VDD.** Both nodes and the tail were reset through their PMOS devices from one local node held a threshold below VDD by a diode-connected device, so the two nodes always meet the same level whatever the code. A decision drew 398 and 334 fJ at tt, but starting a threshold lower leaves the latch too little headroom when cold: the trim went non-monotonic at ss_cold (steps of 8 to 10 mV at every carry, largest 10.4 mV) and the span fell to 56.1 mV at sf_cold. The same with an NMOS follower gave 393 and 330 fJ and the same failure. Not kept.
+- **Attempt 8, a cheaper SAE chain.** A chain with single read-stack copies, starved pulse stages and one shared phase node for the three switches drew 1.86 pJ a cycle instead of 2.52 pJ (read bench at tt). Its switches then opened and closed on different edges from the first cut's, and the inputs were no longer restored to the same level every cycle: during calibration at ss_cold the input difference drifted by 11 mV over 14 cycles, and the trimmed search ended 3.2 mV wide, with the pair-unit slice and with the three-MIM slice alike (offset bench at ss_cold, nominal sample). With the first cut's chain the same three-MIM slice trimmed to 1.52 mV there. Ending the wordline once the tracking copy has run out saved 0.7 V of bitline swing, but the latch's RBL-side node then discharged fully instead, so the slice energy hardly moved (613 to 602 fJ). Not kept; the first cut's chain stays.
+- **Attempt 9, three MIMs in series and a smaller pair (kept).** A unit of three 1 x 1 um MIMs in series has a third of the smallest MIM, so the node needs less capacitance for the same step. The span fell to 54 mV at sf_cold with the 6 um pair, so the pair went to two fingers of 1.75 um, which raises the trip shift per unit of imbalance. With 3 um the average step at ff_hot came to 3.27 mV and the largest carry to 4.04 mV. With 3.5 um: span 93.5, 84.2, 80.5 and 97.0 mV and largest step 3.64, 2.91, 2.80 and 3.24 mV at ff_hot, fs_hot, sf_cold and ss_cold (trim bench, first-cut chain), and 507 and 391 fJ a decision at tt (read bench). With the wire loads of the 448 um sense row and the switch buffers below, the macro at tt draws 2.95 mW: sense slices 1.69, SAE chain and its lines 0.62, write path 0.46, read decoder 0.10, ladder 0.04 and array 0.03 mW (`signoff run signoff/ridge_sense.toml`). That meets the 3.0 mW limit but not the 2.7 mW aimed for, and the sense row's long lines cost about 0.15 mW of it. A node reset of 2 um instead of 3 um stopped the code 3 search from converging at ss_cold and was not kept.
+- **Switch lines of the 448 um sense row.** With the slice drawn 28 um wide the 16 slices stand in one row, and the PCHB, THB and CALB lines grew from 55 to 133 fF. The first-cut buffers (1.5 and 3 um) then closed the switches too slowly at ss_cold, the inputs were not back at the same level every cycle, and the trim searches at codes 0, 1 and 7 ended about 2 mV wide. Fix: buffers of 3.6 and 7.2 um (3 and 6 um for CALB), which give a span of 94.1 mV and a largest step of 3.07 mV there (trim bench at ss_cold).
