@@ -10,11 +10,15 @@ JOBS ?= 8
 all: rtl array layout
 
 # CALIBRATION LOGIC FOR D_COSIM
-rtl: build/rtl/ridge_cal_cosim
+# Verilator, not Icarus: the Icarus shim of d_cosim deadlocks now and then, with both of its
+# threads waiting on each other.
+rtl: build/rtl/ridge_cal_vl.so
 
-build/rtl/ridge_cal_cosim: rtl/ridge_cal.sv rtl/ridge_cal_cosim.sv
+build/rtl/ridge_cal_vl.so: rtl/ridge_cal_vl.v rtl/ridge_cal.sv
+	rm -rf $(@D)/ridge_cal_vl_obj_dir $@
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	cd $(@D) && ngspice vlnggen $(abspath rtl/ridge_cal_vl.v) $(abspath rtl/ridge_cal.sv)
+	test -s $@
 
 # GENERATED NETLISTS
 array: cells/rf_array.spice cells/ridge_sense.spice benches/macro.sp benches/write_race.sp

@@ -180,7 +180,7 @@ def main():
     out.append(".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p")
     out.append("Acalibration [" + " ".join(digital_in) + "] ["
                + " ".join(f"~{name.lower()}_d" for name in names) + "] null ridge_cal")
-    out.append('.model ridge_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ridge_cal_cosim"] delay=10p')
+    out.append('.model ridge_cal d_cosim simulation="$ROOT/build/rtl/ridge_cal_vl.so" delay=10p')
     out.append("Ato_analog [" + " ".join(f"{name.lower()}_d" for name in names) + "] ["
                + " ".join(f"{name.lower()}_n" for name in names) + "] to_analog")
     out.append(".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p input_load=1e-15")

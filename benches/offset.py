@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from ridge_sense import sense_deck, trip  # noqa: E402
 
-LOGIC = ROOT / "build" / "rtl" / "ridge_cal_cosim"
+LOGIC = ROOT / "build" / "rtl" / "ridge_cal_vl.so"
 THRESHOLD_FF = 116  # one slice's VREF pin while its threshold switch is closed
 SAVES = ("v(rbl)", "v(xslice.th)", "v(sae)", "v(q)", "v(xslice.outr)", "v(xslice.outt)", "v(done)",
          "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)")

@@ -127,7 +127,7 @@ def _calibration_logic(program):
         "* The bridges switch at VDD/2 with no band, so the logic never sees an unknown clock edge.",
         "* d_cosim holds its outputs 1 ns by default, long enough to move CAL past the next CLK rise.",
         f".param r_logic={SOURCE_OHMS} r_bench=1e9",
-        f".model cal_logic d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay=10p",
+        f".model cal_logic d_cosim simulation=\"{program}\" delay=10p",
         ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=60p t_fall=60p)",
         ".model enable_gate d_and(rise_delay=10p fall_delay=10p input_load=1f)",

@@ -79,14 +79,14 @@ make tt      # the whole circuit at typical: calibration, checkerboard, sleep an
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog, Verilator, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. The layout script needs the klayout Python module, which `.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
+`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and its vlnggen script), Verilator and g++ for the co-simulated logic, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. The layout script needs the klayout Python module, which `.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | One block a file, SPICE on nfet_01v8 and pfet_01v8. rf_array.spice and ridge_sense.spice are typed out by the scripts beside them |
-| rtl/ | ridge_cal.sv and its d_cosim wrapper |
+| rtl/ | ridge_cal.sv and its d_cosim wrapper, built into a library by Verilator |
 | benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
 | ridge_sense/ | Measurement code: SNM, write margin, trip-point searches |
 | tests/ | pytest cases, with their inputs in tests/cases/ |

@@ -6,6 +6,7 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 
 - **The calibration ran at twice the clock rate in ngspice.** The adc_bridge between CLK and ridge_cal had a band between in_low and in_high, and it passes an unknown state while an edge crosses that band. Verilog counts 0 to x and x to 1 as two rising edges, so the SAR took two steps a cycle. Fix: every adc_bridge has in_low equal to in_high at VDD/2.
 - **ngspice hung at the first time point with ridge_cal loaded.** Icarus under d_cosim stalls the simulator when an output port wider than 64 bits changes bits above the 64th at start-up (the reset value of the trim codes). Fix: the co-simulation wrapper gives the 96 trim bits as three ports of 32.
+- **ngspice hung now and then under Icarus.** Two of about 200 co-simulated sessions in the full runs of this change stopped for good, once after a calibration in the drift bench and once in an offset sample at sf_cold, with ngspice's thread and Icarus's thread each waiting on the other inside the Icarus shim of d_cosim. The same decks finished on a second run. Fix: ridge_cal is built by Verilator into a library that d_cosim calls in ngspice's own thread, through a wrapper whose ports descend from the first pin and are at most 32 bits wide.
 
 ## Bit cell
 
