@@ -403,6 +403,9 @@ let chain_fj = -q_chain*{vdd}/{cycles - 2}*1e15
 echo read clk_rwl_ns $&clk_rwl_ns clk_sae_ns $&clk_sae_ns pulse_ns $&pulse_ns{swing_echo}
 echo read decision_ns $&decision_ns output_ns $&output_ns access_ns $&access_ns margin_mv $&margin_mv
 echo read slice_fj $&slice_fj chain_fj $&chain_fj
+set wr_singlescale
+set wr_vecnames
+wrdata read{value}_waves.txt v(clk) v(rwl) v(rbl) v(xslice.th) v(sae) v(q)
 """
     return initial, control
 
