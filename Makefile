@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The five macro runs hold about 4 GB each, so eight jobs still fit a 24 GB machine.
 JOBS ?= 8
 
-.PHONY: all rtl array layout check-generated tt test clean
+.PHONY: all rtl array layout check-generated tt test plots clean
 
 all: rtl array layout
 
@@ -51,6 +51,12 @@ tt: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+
+# DATASHEET PLOTS
+# They are drawn from the last whole run of signoff/ridge_sense.toml and the drawn slice.
+plots: layout
+	$(PYTHON) doc/plots.py build/signoff/ridge_sense
+	$(LAYOUT_PYTHON) layout/sense_slice_png.py
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "sense_slice.gds")
-PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 IMAGE = os.path.join(ROOT, "doc", "sense_slice_layout.png")
 
 view = lay.LayoutView()
