@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The five macro runs hold about 4 GB each, so eight jobs still fit a 24 GB machine.
 JOBS ?= 8
 
-.PHONY: all rtl array layout check-generated tt test clean
+.PHONY: all rtl array layout check-generated cal cal-flow tt test clean
 
 all: rtl array layout
 
@@ -19,6 +19,13 @@ build/rtl/ridge_cal_vl.so: rtl/ridge_cal_vl.v rtl/ridge_cal.sv
 	mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen $(abspath rtl/ridge_cal_vl.v) $(abspath rtl/ridge_cal.sv)
 	test -s $@
+
+# CALIBRATION LOGIC ON ITS OWN
+cal:
+	$(PYTHON) benches/cal_rtl.py
+
+cal-flow:
+	$(PYTHON) flow/cal_flow.py
 
 # GENERATED NETLISTS
 array: cells/rf_array.spice cells/ridge_sense.spice benches/macro.sp benches/write_race.sp

@@ -26,13 +26,20 @@ module ridge_cal #(
   // CLOCK GATE
   // The enable latch is open while CLK is low, so the gated clock never gives a short pulse.
   logic done_q;
-  logic enable_latched;
   logic gclk;
+
+`ifdef SYNTHESIS
+  // The flow maps OPENROAD_CLKGATE onto sky130_fd_sc_hd__dlclkp, and only with OPENROAD_CLKGATE
+  // defined. Without it the stock map ties GCK to CK and the clock never stops.
+  OPENROAD_CLKGATE clock_gate (.CK(clk), .E(!done_q), .GCK(gclk));
+`else
+  logic enable_latched;
 
   always_latch
     if (!clk) enable_latched = !done_q;
 
   assign gclk = clk & enable_latched;
+`endif
 
   // SEARCH
   // A bit takes two rising edges: the first fires the latch on the trial code, the second samples its decision.

@@ -70,6 +70,31 @@ The extracted slice does not hold the trim yet. With its layout key in a scratch
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 
+## Calibration logic
+
+ridge_cal also has its own testbench, reset test and OpenROAD flow, which run in a few minutes (`make cal` and `make cal-flow`, or `signoff sim signoff/ridge_sense.toml cal_rtl` and `cal_flow`).
+
+The testbench (rtl/bench/ridge_cal_tb.sv) runs under both Icarus and Verilator. Every column has a behavioural latch with its own offset and trim step (2.5 to 4 mV), whose trip point rises by one step per code, and Q is 1 while the trip point lies above the threshold. For each search the bench takes the expected code as the highest code whose trip point is not above the threshold, or code 0 if there is none. It checks every column's final code, CAL_DONE within 16 cycles of the RST_N release, and that the codes hold and the gated clock stays still for 24 cycles after CAL_DONE while Q keeps toggling. The cases are:
+
+- trip points exactly on a code boundary, and 1 uV to either side of it,
+- offsets past both ends of the trim span,
+- a reset asserted in the middle of four searches, each followed by a fresh search on new offsets,
+- 48 searches on random offsets from a fixed seed.
+
+The reset test (rtl/bench/ridge_cal_reset_tb.sv) runs in Icarus. Two copies meet the reset with the clock stopped low and stopped high, stay in reset with the clock running, and then go through a search, a second reset and another search. It counts the output bits (CAL, CAL_DONE and TRIM) that are ever x or z once RST_N is low.
+
+flow/ takes ridge_cal through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz, timed at ss_100C_1v60 and ff_n40C_1v95 with 5% derates. The clock gate is OPENROAD_CLKGATE in synthesis, which the flow maps onto sky130_fd_sc_hd__dlclkp, and a latch with an AND gate in simulation. The decisions arrive 0.5 to 2.0 ns after the CLK rise. The codes must reach the port by the next rise, and CAL 0.3 ns before it, because the read decoder's latch closes at the rise.
+
+| Row | Limit | Figure | Kind |
+|---|---|---|---|
+| Testbench failures, Icarus and Verilator together | 0 | 0 | logic |
+| Unknown outputs after reset | 0 | 0 | logic |
+| Routing violations | 0 | 0 | routed logic |
+| Setup slack, slow and fast | at least 0 ns | -0.711 ns (missed, slow) | routed logic |
+| Hold slack, slow and fast | at least 0 ns | 0.146 ns (fast) | routed logic |
+
+The flow takes about 3.5 minutes with two cores. Setup is missed at the slow corner, because CAL, CAL_DONE and the codes leave on the falling edge through the gated tree (1.5 ns of insertion delay), and they reach the port 0.3 to 0.55 ns after the next rise. The item is open in signoff/pending.
+
 ## Set-up
 
 Two commands, from the project's root:
@@ -79,14 +104,15 @@ make tt      # the whole circuit at typical: calibration, checkerboard, sleep an
 make test    # pytest, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and its vlnggen script), Verilator and g++ for the co-simulated logic, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. The layout script needs the klayout Python module, which `.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
+`.ci/run` installs the Python packages in build/venv and runs `make test`. The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice (with d_cosim and its vlnggen script), Verilator and g++ for the co-simulated logic, Icarus Verilog, Yosys and OpenROAD with its flow scripts under FLOW_HOME for the calibration logic, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. The layout script needs the klayout Python module, which `.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every item still open is listed with its reason in signoff/pending.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | One block a file, SPICE on nfet_01v8 and pfet_01v8. rf_array.spice and ridge_sense.spice are typed out by the scripts beside them |
-| rtl/ | ridge_cal.sv and its d_cosim wrapper, built into a library by Verilator |
+| rtl/ | ridge_cal.sv and its d_cosim wrapper, built into a library by Verilator, and its testbenches in rtl/bench/ |
+| flow/ | The OpenROAD flow of ridge_cal, its configuration and SDC |
 | benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
 | ridge_sense/ | Measurement code: SNM, write margin, trip-point searches |
 | tests/ | pytest cases, with their inputs in tests/cases/ |

@@ -7,6 +7,7 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **The calibration ran at twice the clock rate in ngspice.** The adc_bridge between CLK and ridge_cal had a band between in_low and in_high, and it passes an unknown state while an edge crosses that band. Verilog counts 0 to x and x to 1 as two rising edges, so the SAR took two steps a cycle. Fix: every adc_bridge has in_low equal to in_high at VDD/2.
 - **ngspice hung at the first time point with ridge_cal loaded.** Icarus under d_cosim stalls the simulator when an output port wider than 64 bits changes bits above the 64th at start-up (the reset value of the trim codes). Fix: the co-simulation wrapper gives the 96 trim bits as three ports of 32.
 - **ngspice hung now and then under Icarus.** Two of about 200 co-simulated sessions in the full runs of this change stopped for good, once after a calibration in the drift bench and once in an offset sample at sf_cold, with ngspice's thread and Icarus's thread each waiting on the other inside the Icarus shim of d_cosim. The same decks finished on a second run. Fix: ridge_cal is built by Verilator into a library that d_cosim calls in ngspice's own thread, through a wrapper whose ports descend from the first pin and are at most 32 bits wide.
+- **Codes and CAL late at the slow corner.** In the routed ridge_cal at ss_100C_1v60 the codes reach the port 0.55 ns after the CLK rise and CAL 0.31 ns after it, against the rise for the codes and 0.3 ns before it for CAL (setup slack -0.711 ns). They leave on the falling edge of the gated clock, which comes 1.5 ns late through two buffers, the clock gate and two more buffers, and the set flip-flops take about 1.2 ns from clock to Q. Letting the resizer change footprints gained nothing. Not fixed yet: the candidates are CAL from a flip-flop on the ungated clock, a shallower gated tree, and the SAE chain's delay as part of the codes' budget.
 
 ## Bit cell
 
