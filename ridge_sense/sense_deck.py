@@ -20,18 +20,23 @@ RBL_WIRE_FF = 48.8
 STEP_FF = 2.0
 RWL_WIRE_FF = 11.2
 Q_LOAD_FF = 10.0
+# 40 um of column for each write bitline, and its fringe to the RBL over the VSS shield at 0.01 fF/um
+WBL_WIRE_FF = 8.0
+WBL_COUPLING_FF = 0.4
 
 
 def line_load_ff(pin):
     return 15 * SLICE_PIN_FF[pin] + WIRE_FF
 
 
-def circuit(read_row=0, cosim=None, read_value=0, slice_supply="VDD", chain_supply="VDD"):
+def circuit(read_row=0, cosim=None, read_value=0, slice_supply="VDD", chain_supply="VDD", others=1, write=False):
     """The slice, its column of 16 cells, the SAE chain, the ladder and the bench's stimulus.
 
     With cosim (the path of the compiled ridge_cal), the calibration logic drives CALL and the trim
     code as well, each through its own resistor, and the parameters r_logic and r_bench choose
-    which source holds the code.
+    which source holds the code. others is the value stored in the 15 unselected cells. With write,
+    the column's write driver takes new data at every CLK rise, and both write bitlines couple to
+    the RBL as they do in the array.
     """
     lines = [
         "* SUPPLY AND CLOCK",
@@ -84,15 +89,27 @@ def circuit(read_row=0, cosim=None, read_value=0, slice_supply="VDD", chain_supp
         "XROP RWL RWLN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
         f"C_RWL RWL 0 {RWL_WIRE_FF:g}f",
         "",
-        f"* COLUMN: THE READ ROW STORES {read_value}, THE OTHERS 1",
-        "VWBL WBL 0 0",
-        "VWBLB WBLB 0 0",
+        f"* COLUMN: THE READ ROW STORES {read_value}, THE OTHERS {others}",
     ]
+    if write:
+        lines += [
+            f"VD D_SRC 0 PULSE({{vdd}} 0 {FIRST_RISE_NS + PERIOD_NS / 2}n {EDGE_PS}p {EDGE_PS}p "
+            f"{PERIOD_NS - EDGE_PS / 1000:g}n {2 * PERIOD_NS}n)",
+            f"RD D_SRC D {SOURCE_OHMS}",
+            "XWRITE CLK D WBL WBLB VDD 0 write_driver",
+            ".ic v(xwrite.s)=0 v(xwrite.sb)={vdd} v(xwrite.sf)=0",
+            f"C_WBL WBL 0 {WBL_WIRE_FF:g}f",
+            f"C_WBLB WBLB 0 {WBL_WIRE_FF:g}f",
+            f"C_RBL_WBL RBL WBL {WBL_COUPLING_FF:g}f",
+            f"C_RBL_WBLB RBL WBLB {WBL_COUPLING_FF:g}f",
+        ]
+    else:
+        lines += ["VWBL WBL 0 0", "VWBLB WBLB 0 0"]
     for row in range(16):
         rwl = "RWL" if row == read_row else "0"
         lines.append(f"XCELL{row} WBL WBLB 0 {rwl} RBL VDD 0 rf_cell")
     lines.append(f"C_RBL RBL 0 {RBL_WIRE_FF - STEP_FF:g}f")
-    stored = [read_value if row == read_row else 1 for row in range(16)]
+    stored = [read_value if row == read_row else others for row in range(16)]
     ic = [f"v(xcell{row}.q)={'{vdd}' if bit else 0} v(xcell{row}.qb)={0 if bit else '{vdd}'}" for row, bit in enumerate(stored)]
     lines += [".ic " + " ".join(ic[:8]), ".ic " + " ".join(ic[8:])]
     lines += [

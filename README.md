@@ -70,6 +70,30 @@ The extracted slice does not hold the trim yet. With its layout key in a scratch
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 
+## Read-path model
+
+benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with a read of the same slice, column and SAE chain. The terms are:
+
+- the read stack's DC current over RBL and RWL, integrated on the RBL's small-signal capacitance along the measured RWL edge up to the measured SAE instant;
+- the threshold below VDD from the ladder, and the RWL kick through the read device's overlap;
+- the leakage of the 15 unselected cells, each storing the value that hurts the read;
+- the write bitlines' coupling to the RBL with a write of new data in the same cycle;
+- the read stack's current over 32 mismatch draws;
+- the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from which the search's residual follows;
+- the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
+
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from `signoff sim signoff/ridge_sense.toml model --corner CORNER --schematic`:
+
+| Figure | Limit | tt | fs_hot |
+|---|---|---|---|
+| margin0_mv (project row) | at least 40 mV | 117.8 | 105.8 |
+| margin1_mv (project row) | at least 40 mV | 232.3 | 98.0 |
+| ber (stretch) | at most 1e-9 | 4.6e-19 | 5.1e-9 (missed) |
+| margin_error_pct | at most 10% at tt | 1.39 | 2.23 |
+| Bench time on one core | | 2.7 min | 2.7 min |
+
+The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 207 mV. ss_cold, sf_cold and ff_hot were not run by hand.
+
 ## Set-up
 
 Two commands, from the project's root:
