@@ -55,3 +55,9 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **Attempt 8, a cheaper SAE chain.** A chain with single read-stack copies, starved pulse stages and one shared phase node for the three switches drew 1.86 pJ a cycle instead of 2.52 pJ (read bench at tt). Its switches then opened and closed on different edges from the first cut's, and the inputs were no longer restored to the same level every cycle: during calibration at ss_cold the input difference drifted by 11 mV over 14 cycles, and the trimmed search ended 3.2 mV wide, with the pair-unit slice and with the three-MIM slice alike (offset bench at ss_cold, nominal sample). With the first cut's chain the same three-MIM slice trimmed to 1.52 mV there. Ending the wordline once the tracking copy has run out saved 0.7 V of bitline swing, but the latch's RBL-side node then discharged fully instead, so the slice energy hardly moved (613 to 602 fJ). Not kept; the first cut's chain stays.
 - **Attempt 9, three MIMs in series and a smaller pair (kept).** A unit of three 1 x 1 um MIMs in series has a third of the smallest MIM, so the node needs less capacitance for the same step. The span fell to 54 mV at sf_cold with the 6 um pair, so the pair went to two fingers of 1.75 um, which raises the trip shift per unit of imbalance. With 3 um the average step at ff_hot came to 3.27 mV and the largest carry to 4.04 mV. With 3.5 um: span 93.5, 84.2, 80.5 and 97.0 mV and largest step 3.64, 2.91, 2.80 and 3.24 mV at ff_hot, fs_hot, sf_cold and ss_cold (trim bench, first-cut chain), and 507 and 391 fJ a decision at tt (read bench). With the wire loads of the 448 um sense row and the switch buffers below, the macro at tt draws 2.95 mW: sense slices 1.69, SAE chain and its lines 0.62, write path 0.46, read decoder 0.10, ladder 0.04 and array 0.03 mW (`signoff run signoff/ridge_sense.toml`). That meets the 3.0 mW limit but not the 2.7 mW aimed for, and the sense row's long lines cost about 0.15 mW of it. A node reset of 2 um instead of 3 um stopped the code 3 search from converging at ss_cold and was not kept.
 - **Switch lines of the 448 um sense row.** With the slice drawn 28 um wide the 16 slices stand in one row, and the PCHB, THB and CALB lines grew from 55 to 133 fF. The first-cut buffers (1.5 and 3 um) then closed the switches too slowly at ss_cold, the inputs were not back at the same level every cycle, and the trim searches at codes 0, 1 and 7 ended about 2 mV wide. Fix: buffers of 3.6 and 7.2 um (3 and 6 um for CALB), which give a span of 94.1 mV and a largest step of 3.07 mV there (trim bench at ss_cold).
+
+## Read-path model
+
+- **Latch noise read 250 mV rms.** With SAE at VDD the latch settles at its balance point with XR and XT near VSS, so the input pair is in triode and the outputs see the input through cross-coupled devices that barely conduct. The .noise run then referred the latch's own noise to the input through almost no gain. Fix: SAE is set part way up, where the node resets hold XR 0.3 V below VDD and the pair is in saturation as early in a decision, and the noise is taken across XR and XT. The estimate is 1.08 mV rms at tt and counts the resets' noise as well.
+- **Read-1 swing 7% high in the model.** Starting the stack's full current at the RWL's 50% point gave 381 mV of margin at tt against 356 mV on the transistors. Fix: the stack current is tabulated over RWL as well as RBL and integrated along a straight RWL edge through its measured 10% and 90% times, which gives 353 mV.
+- **Bit-error rate at fs_hot over the stretch limit.** The model gives 5.1e-9 against 1e-9. The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail sets the rate. Not mended. A wider stack or a later SAE would cut the spread or raise the swing, at the cost of the read current and access time that the first cut traded for charge sharing and power.
