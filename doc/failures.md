@@ -60,4 +60,4 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 
 - **Latch noise read 250 mV rms.** With SAE at VDD the latch settles at its balance point with XR and XT near VSS, so the input pair is in triode and the outputs see the input through cross-coupled devices that barely conduct. The .noise run then referred the latch's own noise to the input through almost no gain. Fix: SAE is set part way up, where the node resets hold XR 0.3 V below VDD and the pair is in saturation as early in a decision, and the noise is taken across XR and XT. The estimate is 1.08 mV rms at tt and counts the resets' noise as well.
 - **Read-1 swing 7% high in the model.** Starting the stack's full current at the RWL's 50% point gave 381 mV of margin at tt against 356 mV on the transistors. Fix: the stack current is tabulated over RWL as well as RBL and integrated along a straight RWL edge through its measured 10% and 90% times, which gives 353 mV.
-- **Bit-error rate at fs_hot over the stretch limit.** The model gives 5.1e-9 against 1e-9. The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail sets the rate. Not mended. A wider stack or a later SAE would cut the spread or raise the swing, at the cost of the read current and access time that the first cut traded for charge sharing and power.
+- **Bit-error rate at fs_hot over the stretch limit.** The model gives 5.1e-9 against 1e-9. The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail sets the rate. Not mended. A wider stack would cut the spread and a later SAE would raise the swing, at the cost of the charge sharing and RWL kick that the minimum read devices were chosen for, or of access time.
