@@ -24,6 +24,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
+# CLOCK TREE
+# The tree is built on the gated clock only. From the port, CTS matched the CAL flip-flop on the
+# free-running clock to the gated tree with six buffers, which made CAL 1.7 ns late.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.GCK
+
 # REPAIR
 # Timing repair after the tree runs in post_cts.tcl, with the SDC read again on the built tree.
 export HOLD_SLACK_MARGIN = 0.1

@@ -83,17 +83,17 @@ The testbench (rtl/bench/ridge_cal_tb.sv) runs under both Icarus and Verilator. 
 
 The reset test (rtl/bench/ridge_cal_reset_tb.sv) runs in Icarus. Two copies meet the reset with the clock stopped low and stopped high, stay in reset with the clock running, and then go through a search, a second reset and another search. It counts the output bits (CAL, CAL_DONE and TRIM) that are ever x or z once RST_N is low.
 
-flow/ takes ridge_cal through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz, timed at ss_100C_1v60 and ff_n40C_1v95 with 5% derates. The clock gate is OPENROAD_CLKGATE in synthesis, which the flow maps onto sky130_fd_sc_hd__dlclkp, and a latch with an AND gate in simulation. The decisions arrive 0.5 to 2.0 ns after the CLK rise. The codes must reach the port by the next rise, and CAL 0.3 ns before it, because the read decoder's latch closes at the rise.
+flow/ takes ridge_cal through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz, timed at ss_100C_1v60 and ff_n40C_1v95 with 5% derates. The clock gate is OPENROAD_CLKGATE in synthesis, which the flow maps onto sky130_fd_sc_hd__dlclkp, and a latch with an AND gate in simulation. CTS builds a tree on the gated clock only, so the clock gate and the one flip-flop on the free-running clock, which gives CAL and CAL_DONE on the CLK fall, take CLK straight from the port. The decisions arrive 0.5 to 2.0 ns after the CLK rise. The codes must reach the port by the next rise, and CAL 0.3 ns before it, because the read decoder's latch closes at the rise.
 
 | Row | Limit | Figure | Kind |
 |---|---|---|---|
 | Testbench failures, Icarus and Verilator together | 0 | 0 | logic |
 | Unknown outputs after reset | 0 | 0 | logic |
 | Routing violations | 0 | 0 | routed logic |
-| Setup slack, slow and fast | at least 0 ns | -0.711 ns (missed, slow) | routed logic |
-| Hold slack, slow and fast | at least 0 ns | 0.146 ns (fast) | routed logic |
+| Setup slack, slow and fast | at least 0 ns | -0.269 ns (missed, slow) | routed logic |
+| Hold slack, slow and fast | at least 0 ns | 0.157 ns (fast) | routed logic |
 
-The flow takes about 3.5 minutes with two cores. Setup is missed at the slow corner, because CAL, CAL_DONE and the codes leave on the falling edge through the gated tree (1.5 ns of insertion delay), and they reach the port 0.3 to 0.55 ns after the next rise. The item is open in signoff/pending.
+The flow takes 4 to 8 minutes with two cores. Setup is missed at the slow corner by the half cycle from the decided flag, launched on the gated rise, to the enables of the 96 code flip-flops on the gated fall. CAL meets its budget by 0.36 ns and the codes by 0.10 ns. The item is open in signoff/pending.
 
 ## Set-up
 
