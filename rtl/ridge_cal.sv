@@ -45,20 +45,24 @@ module ridge_cal #(
   logic [COLUMNS-1:0] decision_q;
   logic [BITS-1:0]    bits_done;     // bits already decided, filled from the top
   logic [BITS-1:0]    trial;         // one-hot, the bit on trial
+  logic [BITS-1:0]    applied;       // the bit on trial for the fall after a sample, else 0
   logic               sample_phase;
-  logic               decided;       // decision_q holds the decision on the bit on trial
 
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       decision_q   <= '0;
       bits_done    <= '0;
+      applied      <= '0;
       sample_phase <= 1'b0;
-      decided      <= 1'b0;
     end else if (rst_sync[1]) begin
       sample_phase <= !sample_phase;
-      decided      <= sample_phase;
-      if (sample_phase) decision_q <= decision;
-      else if (decided) bits_done <= {1'b1, bits_done[BITS-1:1]};
+      if (sample_phase) begin
+        decision_q <= decision;
+        applied    <= trial;
+      end else begin
+        applied    <= '0;
+        if (|applied) bits_done <= {1'b1, bits_done[BITS-1:1]};
+      end
     end
   end
 
@@ -90,8 +94,8 @@ module ridge_cal #(
       for (int c = 0; c < COLUMNS; c++) code_flipped[c] <= '0;
       last_trial <= 1'b0;
     end else begin
-      if (decided)
-        for (int c = 0; c < COLUMNS; c++) code_flipped[c] <= next_code(code[c], decision_q[c], trial) ^ MID_CODE;
+      // With applied at 0 the update leaves every code as it is, so the 96 flops need no enable.
+      for (int c = 0; c < COLUMNS; c++) code_flipped[c] <= next_code(code[c], decision_q[c], applied) ^ MID_CODE;
       if (sample_phase && trial[0]) last_trial <= 1'b1;
     end
 

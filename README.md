@@ -90,10 +90,10 @@ flow/ takes ridge_cal through the stock OpenROAD flow on sky130_fd_sc_hd at 200 
 | Testbench failures, Icarus and Verilator together | 0 | 0 | logic |
 | Unknown outputs after reset | 0 | 0 | logic |
 | Routing violations | 0 | 0 | routed logic |
-| Setup slack, slow and fast | at least 0 ns | -0.269 ns (missed, slow) | routed logic |
-| Hold slack, slow and fast | at least 0 ns | 0.157 ns (fast) | routed logic |
+| Setup slack, slow and fast | at least 0 ns | 0.108 ns (slow) | routed logic |
+| Hold slack, slow and fast | at least 0 ns | 0.149 ns (fast) | routed logic |
 
-The flow takes 4 to 8 minutes with two cores. Setup is missed at the slow corner by the half cycle from the decided flag, launched on the gated rise, to the enables of the 96 code flip-flops on the gated fall. CAL meets its budget by 0.36 ns and the codes by 0.10 ns. The item is open in signoff/pending.
+The figures are from `python3 flow/cal_flow.py`, which takes 3 to 8 minutes with two cores. The worst setup path is a code bit into its port at the slow corner. After CAL_DONE the flip-flop on the free-running clock draws 7.0 uW and the clock gate 5.5 uW at ss_100C_1v60 (report_power on the routed design of the third attempt), together above the 0.01 mW that the plan allows ridge_cal once calibrated.
 
 ## Set-up
 

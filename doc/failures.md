@@ -7,10 +7,11 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **The calibration ran at twice the clock rate in ngspice.** The adc_bridge between CLK and ridge_cal had a band between in_low and in_high, and it passes an unknown state while an edge crosses that band. Verilog counts 0 to x and x to 1 as two rising edges, so the SAR took two steps a cycle. Fix: every adc_bridge has in_low equal to in_high at VDD/2.
 - **ngspice hung at the first time point with ridge_cal loaded.** Icarus under d_cosim stalls the simulator when an output port wider than 64 bits changes bits above the 64th at start-up (the reset value of the trim codes). Fix: the co-simulation wrapper gives the 96 trim bits as three ports of 32.
 - **ngspice hung now and then under Icarus.** Two of about 200 co-simulated sessions in the full runs of this change stopped for good, once after a calibration in the drift bench and once in an offset sample at sf_cold, with ngspice's thread and Icarus's thread each waiting on the other inside the Icarus shim of d_cosim. The same decks finished on a second run. Fix: ridge_cal is built by Verilator into a library that d_cosim calls in ngspice's own thread, through a wrapper whose ports descend from the first pin and are at most 32 bits wide.
-- **Codes and CAL late at the slow corner.** In the routed ridge_cal at ss_100C_1v60 the codes reached the port 0.55 ns after the CLK rise and CAL 0.31 ns after it, against the rise for the codes and 0.3 ns before it for CAL (setup slack -0.711 ns). They left on the falling edge of the gated clock, which came 1.5 ns late through two buffers, the clock gate and two more buffers, and the set flip-flops took about 1.2 ns from clock to Q. Letting the resizer change footprints gained nothing. Not closed in three attempts (`python3 flow/cal_flow.py`), and the best, attempt 3, is kept at -0.269 ns.
+- **Codes and CAL late at the slow corner.** In the routed ridge_cal at ss_100C_1v60 the codes reached the port 0.55 ns after the CLK rise and CAL 0.31 ns after it, against the rise for the codes and 0.3 ns before it for CAL (setup slack -0.711 ns). They left on the falling edge of the gated clock, which came 1.5 ns late through two buffers, the clock gate and two more buffers, and the set flip-flops took about 1.2 ns from clock to Q. Letting the resizer change footprints gained nothing. Closed in the fourth attempt (`python3 flow/cal_flow.py`), at 0.108 ns.
 - **Attempt 1, fewer gated flip-flops and CAL on the free-running clock (-0.874 ns).** The decisions are sampled into 16 flip-flops at the rise and the codes are updated from them at the fall, so the 96 copies of the codes went. The codes are held as their difference from the mid-code, so no code flip-flop needs a set. CAL and CAL_DONE come from one flip-flop on the falling edge of the ungated clock. CTS then balanced that flip-flop against the gated tree with six buffers, and CAL left 1.7 ns after the CLK fall, later than before.
 - **Attempt 2, a tree on the gated clock only (-0.949 ns).** CTS was given the gated net alone, so the clock gate and the CAL flip-flop hang on the port. CAL reached the port with 0.34 ns to spare and the codes with 0.07 ns. The half cycle from the bit counter (set flip-flops and a decrement) to the code flip-flops then missed by 0.95 ns.
-- **Attempt 3, a thermometer for the bit on trial (-0.269 ns, kept).** The bit on trial is decoded from a thermometer of reset flip-flops, the reset synchroniser runs on the gated clock, and CAL_DONE takes a flag that the gated fall set a cycle earlier. CAL meets its budget by 0.36 ns and the codes by 0.10 ns. What still misses is the half cycle from the decided flag (rising edge, 1.10 ns of tree) to the enables of the 96 code flip-flops (falling edge, 0.91 ns of tree): 1.17 ns from clock to Q and two gates into a fanout of 96, against 1.84 ns. A copy of the flag per column, or the trial mask registered with the flag at the rise, would take it off this path. The one flip-flop left on the free-running clock draws 7.0 uW at ss_100C_1v60 and the clock gate 5.5 uW (report_power on the routed design), which together exceed the 0.01 mW budget for ridge_cal after CAL_DONE.
+- **Attempt 3, a thermometer for the bit on trial (-0.269 ns).** The bit on trial is decoded from a thermometer of reset flip-flops, the reset synchroniser runs on the gated clock, and CAL_DONE takes a flag that the gated fall set a cycle earlier. CAL meets its budget by 0.36 ns and the codes by 0.10 ns. What still misses is the half cycle from the decided flag (rising edge, 1.10 ns of tree) to the enables of the 96 code flip-flops (falling edge, 0.91 ns of tree): 1.17 ns from clock to Q and two gates into a fanout of 96, against 1.84 ns. A copy of the flag per column, or the trial mask registered with the flag at the rise, would take it off this path. The one flip-flop left on the free-running clock draws 7.0 uW at ss_100C_1v60 and the clock gate 5.5 uW (report_power on the routed design), which together exceed the 0.01 mW budget for ridge_cal after CAL_DONE.
+- **Attempt 4, the trial mask registered with the sample (0.108 ns, kept).** At the sampling rise the bit on trial is copied into a mask that is cleared again at the next rise, and every code flip-flop takes the next code at every gated fall. With the mask at 0 the next code equals the present one, so the 96 flip-flops lost their enable and the decided flag its fanout. The worst path is now a code bit into its port, 0.108 ns early at ss_100C_1v60. Hold is 0.149 ns at ff_n40C_1v95.
 
 ## Bit cell
 
