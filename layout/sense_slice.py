@@ -428,9 +428,11 @@ PAD_ROW = 6  # the pads take the outer three columns of the top row
 
 # Each bit has one met2 line down to the lanes, beside a column that every run of the bit in a row
 # takes. A run's M plates are bridged in met3 between the columns, and one via2 joins the run to the line.
-LINES = {0: (4, "C"), 1: (2, "R"), 2: (1, "R"), 3: (3, "L"), 4: (0, "R"), 5: (4, "R")}
-LINE_X = {"L": -0.22, "C": 0.5, "R": 1.22}
-VIA_X = {"L": 0.03, "C": 0.5, "R": 0.97}
+# The long lines of bits 4 and 5 run mid-gap ("G"), clear of the plates' met3. At the column's edge
+# they bent the 31 to 32 step to 4.8 mV at ff_hot.
+LINES = {0: (4, "C"), 1: (2, "R"), 2: (1, "R"), 3: (3, "L"), 4: (0, "G"), 5: (4, "G")}
+LINE_X = {"L": -0.22, "C": 0.5, "R": 1.22, "G": 1.75}
+VIA_X = {"L": 0.03, "C": 0.5, "R": 0.97, "G": 0.97}
 # No M line runs beside the X spine: M to X coupling adds to that bit's weight.
 X_SPINE = 10.25
 

@@ -64,9 +64,19 @@ The attempts that brought it from 4.26 mW are recorded in doc/failures.md under 
 
 ## Drawn sense slice
 
-layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,899 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.75 ns at tt and 0.55 ns at ff_hot, and 1.24 ns at ss_cold against the project's 1 ns row.
+layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,899 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.74 ns at tt and 0.54 ns at ff_hot, and 1.15 ns at ss_cold against the project's 1 ns row.
 
-The extracted slice does not hold the trim yet. With its layout key in a scratch copy of signoff/ridge_sense.toml, the trim span is 50.0 mV at ff_hot, 44.3 mV at sf_cold and 54.9 mV at ss_cold, and a decision at tt draws 624 and 621 fJ instead of 507 and 391 fJ. XR and XT each carry about 36 fF of wiring, which the schematic's node budget lacks. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
+The switches stand below the trim field, so each bit's M net reaches its units over a met2 line up the field, and the lines of bits 4 and 5 run in the middle of the gap beside their column, clear of the plates. The extracted slice meets the trim step but not the span. With its layout key in a scratch copy of signoff/ridge_sense.toml the trim bench gives:
+
+| Corner | Span (mV, at least 60) | Largest step (mV, at most 4) |
+|---|---|---|
+| tt | 54.7 | 3.63 |
+| ff_hot | 50.0 | 3.51 |
+| ss_cold | 55.0 | 3.17 |
+| sf_cold | 44.1 | 3.01 |
+| fs_hot | 45.4 | 2.84 |
+
+A decision at tt draws 623 and 620 fJ instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (up to 34 fF on bit 5's M net and 18 fF on NRR), and that wiring takes most of the span. XR and XT each carry about 36 fF, which the schematic's node budget lacks and which slows the decision. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 

@@ -36,6 +36,27 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **Calibration inputs not restored.** SAE fell about 1.2 ns after CLK, the calibration switch closed mid-decision and the reset was slow, leaving 15 to 80 mV between RBL and TH, and the search ran to code 63. Fix: SAE is gated by CLK and the switches wait four gates after SAE falls.
 - **Slow VREF wake.** 1 pF of decoupling plus the 16 threshold capacitors left 11.4 mV of error 8 cycles after SLEEP fell. Fix: 0.2 pF of decoupling and 1.75 kOhm ladder units.
 
+## Drawn sense slice
+
+The trim and read figures below come from a scratch copy of signoff/ridge_sense.toml that gives the sense_slice cell its layout key and C-only extraction (`signoff sim build/scratch.toml trim --corner CORNER --samples 0`, and `read --corner tt`). The decision times come from `signoff run signoff/sense_slice.toml`.
+
+- **Trim span and step on the extracted slice.** The first drawn slice gave a span of 50.0 mV and a largest step of 4.80 mV (31 to 32) at ff_hot, 54.9 and 4.22 mV at ss_cold and 44.3 mV at sf_cold, a decision of 1.24 ns at ss_cold, and 624 and 621 fJ a decision at tt. XR and XT carry about 36 fF each, of which 19.5 fF couples the X stripes to the units' own middle plates. Bit 5's M net carries 35.1 fF, bit 0's 4.6 fF, and NRR and NRT about 18 fF.
+- **Which wiring costs the span.** We removed the extracted capacitances of one group of nets from the slice's netlist and gave the result to the trim bench through the cell's extracted key. On the first slice at ff_hot, the span rose to 67.4 mV without those on the M nets and NRR/NRT, and only to 52.1 mV without those on XR and XT. On attempt 1's netlist, the span at sf_cold rose from 44.1 to 46.9 mV without those on NRR/NRT alone, and at ff_hot it reached 74.3 mV (step 3.54 mV) without all four groups, against 93.5 mV on the schematic. An off unit stays in series with its floating M and NR wiring, so the M nets, not the integrating nodes' own load, take most of the span. The drawn devices and the other nets hold the rest of the gap to the schematic.
+- **Attempt 1, the long M lines mid-gap (kept).** The met2 lines of bits 4 and 5 moved from the edge of a column's met3 to the middle of the free gap beside it. Bit 5's M net fell from 35.1 to 34.4 fF and its coupling to bit 0's from 0.6 to 0.4 fF. The largest step now meets 4 mV at every corner run, but the span does not move:
+
+  | Corner | Span (mV) | Largest step (mV) |
+  |---|---|---|
+  | tt | 54.7 | 3.63 (31 to 32) |
+  | ff_hot | 50.0 | 3.51 (31 to 32), was 4.80 |
+  | ss_cold | 55.0 | 3.17 (31 to 32), was 4.22 |
+  | sf_cold | 44.1 | 3.01 (31 to 32) |
+  | fs_hot | 45.4 | 2.84 (7 to 8) |
+
+  The decision at ss_cold fell from 1.24 to 1.15 ns (0.74 at tt, 0.54 at ff_hot), and a decision at tt draws 623 and 620 fJ. DRC and LVS are clean and the open trim unit is still caught.
+- **Attempt 2, bit 3's line mid-gap.** Bit 3's line moved to the gap between columns 2 and 3 as well. It then ran beside bit 1's line, and bit 3's M net grew from 13.0 to 13.4 fF and bit 1's from 4.9 to 5.2 fF (extraction only). Not kept.
+
+Still open: the span misses 60 mV by 5 to 16 mV. Bit 5's M net has 112 um of met2 up the field, and 55 um of met1, 16 um of li and 24 um of met4 in the switch rows, so moving the switch bands between two halves of the field would cut only part of it. Closing the span needs less wiring on the floating M nets than this floor plan gives, or a change to how the off units float.
+
 ## Integration
 
 - **The trim units' shorting PMOS had no well connection.** VDD was used inside the trim-unit subcircuit without being one of its ports, so ngspice made it a floating local node and the PMOS well floated. With the well at VDD the trim span at tt fell from 87 to 61 mV. Fix: the trim subcircuits take VDD as a port, and the input pair was cut from 16 to 7 fingers of 2 um, which raises the overdrive and with it the trim step. The span is now 66.6 mV at ff_hot and the largest step 3.72 mV at ss_cold.
