@@ -24,7 +24,7 @@ First round
      - A 300 ns transient of a 5,000-device macro takes about 20 minutes a corner, so CI overruns 30 minutes.
      - Serious
      - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). With the three-MIM trim units the macro still takes about 19 minutes at tt when five run at once, over the 10 minute aim, so the five macro runs set CI's length.
-     - The wall time of the clean-clone CI run, in the closing note of this change.
+     - The clean-clone CI run of commit 5d182f7 took 57 minutes on 8 cores, over the 30 minutes aimed for. The macro runs take about 24 minutes of one core each at tt with the logic built by Verilator, and the 60 offset samples, each a calibration and two trip searches of 34 cycles in all, take about as much CPU again, so the run is bound by its total CPU.
    * - R3
      - At fs_hot a pure-NMOS read stack is slow while a CMOS delay chain is fast, so the RBL swing at SAE falls to about 125 mV and the read-1 margin to 5 to 18 mV.
      - Serious
@@ -69,7 +69,7 @@ First round
      - A ladder fault moves the model and the transistors alike, so no gated figure moves.
      - Minor
      - The project's own rows on the model's read margins gate at every corner, and the circuit fault aimed at them is an SAE chain two stages short.
-     - Not built yet: the model and its fault are on the pending list.
+     - Rows model_margin0 and model_margin1 at every corner (model bench in the clean-clone CI run of commit 5d182f7: 100.0 and 98.0 mV at the worst corners). The planted fault sae_chain_short brings margin1_mv to 10.7 mV at fs_hot in the faults check of the same run.
 
 Second round
 ------------

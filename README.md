@@ -28,28 +28,32 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-The figures in the table are from `signoff run -j 5 signoff/ridge_sense.toml` on this change (the second half of `make test`), except offset drift, whose first sample in that run was stopped when its ngspice session hung after the calibration phase; its figure is from `signoff sim signoff/ridge_sense.toml drift --corner tt --schematic` on the same tree. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below).
+The figures in the table are from the clean-clone CI run of commit 5d182f7 (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below). The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
 | Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 1.74 ns | ss_cold | transistors with logic, schematic slice |
+| Read access, clock to valid Q | at most 3.0 ns | 1.733 ns | ss_cold | transistors with logic, schematic slice |
 | Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.45 mV | ff_hot | schematic |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.35 mV | ff_hot | schematic |
 | Sense offset before calibration, 12 samples a corner | reported | 41.2 mV | ff_hot | schematic |
 | Trim span, the smaller sign | at least 60 mV | 75.9 mV | sf_cold | schematic |
 | Trim step, largest across the carries (project row) | at most 4 mV | 3.33 mV | tt | schematic |
 | Hold SNM, 30 samples a corner | at least 200 mV | 475 mV | sf_cold | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 416 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.95 mW | tt | transistors with logic |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.946 mW | tt | transistors with logic |
 | Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
 | Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 129 mV | fs_hot | schematic |
 | Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 111 mV | fs_hot | schematic |
+| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 98.0 mV | fs_hot | model |
+| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 100.0 mV | ss_cold | model |
+| Model against transistors at tt | at most 10% | 1.39% | tt | model and schematic |
+| Read bit-error rate (stretch) | at most 1e-9 | 5.1e-9 (missed) | fs_hot | model |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot | schematic |
 | Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 2.97 mV | tt | schematic |
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
 
-Power at tt is 2.95 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
+Power at tt is 2.946 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
 
 | Part | Power |
 |---|---|
@@ -117,17 +121,16 @@ benches/model.py computes the RBL margin at the SAE instant, swing minus thresho
 - the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from `signoff sim signoff/ridge_sense.toml model --corner CORNER --schematic`:
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from the same CI run (the bench takes 2.7 minutes of one core a corner):
 
-| Figure | Limit | tt | fs_hot |
-|---|---|---|---|
-| margin0_mv (project row) | at least 40 mV | 117.8 | 105.8 |
-| margin1_mv (project row) | at least 40 mV | 232.3 | 98.0 |
-| ber (stretch) | at most 1e-9 | 4.6e-19 | 5.1e-9 (missed) |
-| margin_error_pct | at most 10% at tt | 1.39 | 2.23 |
-| Bench time on one core | | 2.7 min | 2.7 min |
+| Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| margin0_mv (project row) | at least 40 mV | 117.8 | 100.0 | 132.3 | 101.6 | 105.8 |
+| margin1_mv (project row) | at least 40 mV | 232.3 | 149.5 | 330.3 | 342.8 | 98.0 |
+| ber (stretch) | at most 1e-9 | 4.6e-19 | 6.1e-11 | 3.4e-31 | 4.0e-21 | 5.1e-9 (missed) |
+| margin_error_pct | at most 10% at tt | 1.39 | 3.19 | 1.40 | 2.62 | 2.23 |
 
-The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 207 mV. ss_cold, sf_cold and ff_hot were not run by hand.
+The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 207 mV.
 
 ## Set-up
 
@@ -152,7 +155,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | layout/ | The drawn sense slice (klayout.db) and its PNG script |
 | signoff/ | The configurations, the locked limits, the pending list and the corner crossings |
-| doc/ | The design review table, the design failures, the corner crossings and the slice's layout plot |
+| doc/ | The datasheet and its plot script, the design review table, the design failures, the corner crossings and the plots |
 
 ## Ports
 

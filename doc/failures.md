@@ -13,6 +13,8 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **Attempt 3, a thermometer for the bit on trial (-0.269 ns).** The bit on trial is decoded from a thermometer of reset flip-flops, the reset synchroniser runs on the gated clock, and CAL_DONE takes a flag that the gated fall set a cycle earlier. CAL meets its budget by 0.36 ns and the codes by 0.10 ns. What still misses is the half cycle from the decided flag (rising edge, 1.10 ns of tree) to the enables of the 96 code flip-flops (falling edge, 0.91 ns of tree): 1.17 ns from clock to Q and two gates into a fanout of 96, against 1.84 ns. A copy of the flag per column, or the trial mask registered with the flag at the rise, would take it off this path. The one flip-flop left on the free-running clock draws 7.0 uW at ss_100C_1v60 and the clock gate 5.5 uW (report_power on the routed design), which together exceed the 0.01 mW budget for ridge_cal after CAL_DONE.
 - **Attempt 4, the trial mask registered with the sample (0.108 ns, kept).** At the sampling rise the bit on trial is copied into a mask that is cleared again at the next rise, and every code flip-flop takes the next code at every gated fall. With the mask at 0 the next code equals the present one, so the 96 flip-flops lost their enable and the decided flag its fanout. The worst path is now a code bit into its port, 0.108 ns early at ss_100C_1v60. Hold is 0.149 ns at ff_n40C_1v95.
 
+- **The five macro runs timed out in a whole run.** With the logic built by Verilator the macro takes about 24 minutes of one core at tt, against about 20 under Icarus. In a clean-clone CI run of commit 564ff60, which shared the machine with another worker, every macro run got about 80% of a core and all five stopped at the bench's 30-minute time-out, so function, read access, calibration and power gave no value. Fix: the macro bench's time-out is 60 minutes. The whole CI run then takes longer than the 30 minutes aimed for (see the closing figures of the design review, case R2).
+
 ## Bit cell
 
 - **Read stack too strong.** The first cut's 0.84 um read devices took the RBL 190 mV down in 88 ps at fs_hot, far inside the 0.55 ns budget, while the stack node took 17 mV from the RBL after a 0 was written over a 1 and the RWL kick was 7.5 mV. Fix: both read devices at the minimum 0.42 um, which gives 164 ps at fs_hot, 9 mV of charge sharing and a 4.2 mV kick.
