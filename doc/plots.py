@@ -37,11 +37,10 @@ def folder(run, bench, where):
     return path
 
 
-def caption(figure, label):
+def save(figure, name, label):
+    """Lays the figure out above a caption line that names the run, and writes it under doc/."""
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.text(0.01, 0.01, label, fontsize=7, color="dimgray")
-
-
-def save(figure, name):
     path = ROOT / "doc" / name
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -60,9 +59,7 @@ def butterfly(run, label):
     axes.set_aspect("equal")
     axes.set_title(f"Hold butterfly, {where}, SNM {worst:.0f} mV", fontsize=10)
     axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, label)
-    save(figure, "hold_butterfly.png")
+    save(figure, "hold_butterfly.png", label)
 
 
 # TRIM TRANSFER
@@ -78,9 +75,7 @@ def trim_transfer(run, label):
     axes.set_title("Trim transfer of one slice", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, label)
-    save(figure, "trim_transfer.png")
+    save(figure, "trim_transfer.png", label)
 
 
 # READ WAVEFORMS
@@ -101,9 +96,7 @@ def read_waveforms(run, label):
         panel.grid(alpha=0.3)
     panels[0].legend(fontsize=7, ncol=5, loc="lower left")
     panels[1].set_xlabel("time (ns)")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, label)
-    save(figure, "read_waveforms.png")
+    save(figure, "read_waveforms.png", label)
 
 
 # OFFSET BEFORE AND AFTER TRIM
@@ -123,9 +116,7 @@ def offsets(run, label):
     axes.set_title("Slice offset before and after trim, 12 mismatch samples a corner", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, label)
-    save(figure, "offset_trim.png")
+    save(figure, "offset_trim.png", label)
 
 
 def main():
