@@ -19,12 +19,7 @@ STACK_SAMPLES = 32
 STACK_DROP_V = 0.25  # RBL below VDD where the stack samples are taken, about half the read-1 swing
 
 # TRIM SEARCHES OF THE FIRST SAMPLE
-SEARCHES = [
-    (32, "0"),
-    (31, "trip_c32 - 0.003"),
-    (63, "trip_c32 + 0.09"),
-    (0, "trip_c32 - 0.09"),
-]
+SEARCHES = sense_deck.TRIM_SEARCHES[:4]
 CYCLES_EACH = 12
 
 UNSELECTED = 15
@@ -39,11 +34,7 @@ def fail(message):
 
 def simulate(folder, name, title, header, netlist, body, control):
     deck = sense_deck.write_deck(folder, name, title, header, netlist, body, control)
-    code, log = sense_deck.run_ngspice(deck)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        fail(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
-    return deck, log
+    return deck, sense_deck.run_checked(deck, "model")
 
 
 def values(log, prefix, names, deck):

@@ -17,13 +17,7 @@ SAVES = ("v(rbl)", "v(xslice.th)", "v(sae)", "v(q)", "v(xslice.outr)", "v(xslice
 def simulate(name, title, control):
     header, netlist, folder = sense_deck.header_and_netlist()
     deck = sense_deck.write_deck(folder, name, title, header, netlist, sense_deck.circuit(cosim=LOGIC), control)
-    code, log = sense_deck.run_ngspice(deck)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        sys.exit(f"offset: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
-    if steps := trip.shim_steps_back(log):
-        print(f"note: the logic's time ran ahead of the analog time by picoseconds {steps} times", file=sys.stderr)
-    return deck, log
+    return deck, sense_deck.run_checked(deck, "offset")
 
 
 def calibrated_code(log, deck):
@@ -116,10 +110,7 @@ def stale(vdd):
     body = body.replace("VCALL CALL_SRC 0 DC 0", "VCALL CALL_SRC 0 DC {vdd}")
     deck = sense_deck.write_deck(folder, "stale", "calibration decisions within 0.4 mV of the trip", header, netlist,
                                  body, control)
-    code, log = sense_deck.run_ngspice(deck)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        sys.exit(f"offset: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+    log = sense_deck.run_checked(deck, "offset")
     rows = [line.split() for line in log.splitlines() if line.startswith("near ")]
     table = {}
     for row in rows:
@@ -164,10 +155,7 @@ let sleep_rise_mv = ({vdd} - vref_sleep)*1000
 echo ladder below_mv $&below_mv ratio $&ratio awake_ua $&awake_ua sleep_na $&sleep_na wake_error_mv $&wake_error_mv sleep_mv $&sleep_rise_mv
 """
     deck = sense_deck.write_deck(folder, "ladder", "threshold ladder awake, asleep and waking", header, netlist, body, control)
-    code, log = sense_deck.run_ngspice(deck)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        sys.exit(f"offset: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+    log = sense_deck.run_checked(deck, "offset")
     rows = [line.split()[1:] for line in log.splitlines() if line.startswith("ladder ")]
     if len(rows) != 1:
         sys.exit(f"offset: no ladder figures; see {deck.with_suffix('.log')}")

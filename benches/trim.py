@@ -8,22 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ridge_sense import sense_deck, trip  # noqa: E402
 
-# SEARCH ORDER
-# Each search starts near a prediction from the trips already found, so it brackets in two cycles.
-SEARCHES = [
-    (32, "0"),
-    (31, "trip_c32 - 0.003"),
-    (63, "trip_c32 + 0.09"),
-    (0, "trip_c32 - 0.09"),
-    (16, "trip_c0 + 16*(trip_c63 - trip_c0)/63"),
-    (15, "trip_c16 - (trip_c63 - trip_c0)/63"),
-    (8, "trip_c0 + 8*(trip_c63 - trip_c0)/63"),
-    (7, "trip_c8 - (trip_c63 - trip_c0)/63"),
-    (4, "trip_c0 + 4*(trip_c63 - trip_c0)/63"),
-    (3, "trip_c4 - (trip_c63 - trip_c0)/63"),
-    (2, "trip_c0 + 2*(trip_c63 - trip_c0)/63"),
-    (1, "trip_c0 + (trip_c63 - trip_c0)/63"),
-]
 CYCLES_EACH = 14
 
 
@@ -34,10 +18,7 @@ def read(vdd, header, netlist, folder):
         initial, control = sense_deck.read_timing(vdd, value)
         body = sense_deck.circuit(read_value=value, slice_supply="VSLICE", chain_supply="VCHAIN") + initial
         deck = sense_deck.write_deck(folder, f"read{value}", f"reads of a stored {value}", header, netlist, body, control)
-        code, log = sense_deck.run_ngspice(deck)
-        errors = trip.spice_errors(log)
-        if code or errors:
-            sys.exit(f"trim: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+        log = sense_deck.run_checked(deck, "trim")
         found = dict(re.findall(r"(\w+) (-?[\d.]+(?:e[-+]?\d+)?)(?=\s|$)", " ".join(
             line[5:] for line in log.splitlines() if line.startswith("read "))))
         figures[value] = found
@@ -65,16 +46,13 @@ def main():
         read(vdd, header, netlist, folder)
         return
 
-    control = sense_deck.start(vdd, tran_ns=sense_deck.PERIOD_NS * (3 + len(SEARCHES) * (CYCLES_EACH + 2)))
-    for code, predicted in SEARCHES:
+    control = sense_deck.start(vdd, tran_ns=sense_deck.PERIOD_NS * (3 + len(sense_deck.TRIM_SEARCHES) * (CYCLES_EACH + 2)))
+    for code, predicted in sense_deck.TRIM_SEARCHES:
         control += sense_deck.set_code(vdd, code)
         control += sense_deck.search(vdd, f"c{code}", predicted, width_mv=3.0, cycles=CYCLES_EACH, resolution_mv=0.3)
     deck = sense_deck.write_deck(folder, "trim", "trim span and step of the sense slice", header, netlist,
                                  sense_deck.circuit(), control)
-    code, log = sense_deck.run_ngspice(deck)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        sys.exit(f"trim: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+    log = sense_deck.run_checked(deck, "trim")
 
     try:
         found = trip.by_code(trip.trips(log))

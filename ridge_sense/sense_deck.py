@@ -1,6 +1,9 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
+
+from ridge_sense import trip
 
 PERIOD_NS = 5.0
 FIRST_RISE_NS = 1.0
@@ -23,6 +26,24 @@ Q_LOAD_FF = 10.0
 # 40 um of column for each write bitline, and its fringe to the RBL over the VSS shield at 0.01 fF/um
 WBL_WIRE_FF = 8.0
 WBL_COUPLING_FF = 0.4
+
+
+# SEARCH ORDER
+# Each search starts near a prediction from the trips already found, so it brackets in two cycles.
+TRIM_SEARCHES = [
+    (32, "0"),
+    (31, "trip_c32 - 0.003"),
+    (63, "trip_c32 + 0.09"),
+    (0, "trip_c32 - 0.09"),
+    (16, "trip_c0 + 16*(trip_c63 - trip_c0)/63"),
+    (15, "trip_c16 - (trip_c63 - trip_c0)/63"),
+    (8, "trip_c0 + 8*(trip_c63 - trip_c0)/63"),
+    (7, "trip_c8 - (trip_c63 - trip_c0)/63"),
+    (4, "trip_c0 + 4*(trip_c63 - trip_c0)/63"),
+    (3, "trip_c4 - (trip_c63 - trip_c0)/63"),
+    (2, "trip_c0 + 2*(trip_c63 - trip_c0)/63"),
+    (1, "trip_c0 + (trip_c63 - trip_c0)/63"),
+]
 
 
 def line_load_ff(pin):
@@ -309,6 +330,15 @@ def run_ngspice(deck, minutes=20):
                               stderr=subprocess.STDOUT, timeout=minutes * 60)
     text = log.read_text(errors="replace")
     return done.returncode, text
+
+
+def run_checked(deck, bench):
+    """As run_ngspice, but a non-zero exit or an error line in the log stops the bench."""
+    code, log = run_ngspice(deck)
+    errors = trip.spice_errors(log)
+    if code or errors:
+        sys.exit(f"{bench}: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {Path(deck).with_suffix('.log')}")
+    return log
 
 
 def calibrate(vdd, most=20):

@@ -28,24 +28,8 @@ def _number(text, what):
     return value
 
 
-# The Icarus shim of d_cosim reports an error when ngspice rejects a step after passing it an event,
-# so the logic's time is a few picoseconds ahead of the analog time. The event itself is kept, so a
-# step back shorter than this is only noted.
-SHIM_STEP_BACK = re.compile(r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI")
-SHIM_TOLERANCE_S = 50e-12
-
-
-def _harmless(line):
-    match = SHIM_STEP_BACK.search(line)
-    return bool(match) and 0 <= float(match[1]) - float(match[2]) < SHIM_TOLERANCE_S
-
-
 def spice_errors(log):
-    return [line.strip() for line in log.splitlines() if SPICE_ERROR.search(line) and not _harmless(line)]
-
-
-def shim_steps_back(log):
-    return sum(1 for line in log.splitlines() if _harmless(line))
+    return [line.strip() for line in log.splitlines() if SPICE_ERROR.search(line)]
 
 
 def trips(log):

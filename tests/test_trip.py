@@ -77,13 +77,3 @@ def test_an_empty_log_has_no_trips():
     assert trip.trips("") == {}
     with pytest.raises(trip.SearchError):
         trip.span_mv({})
-
-
-def test_a_few_picoseconds_of_logic_time_ahead_is_only_noted():
-    log = (CASES / "offset_shim_step_back.txt").read_text()
-    assert trip.spice_errors(log) == []
-    assert trip.shim_steps_back(log) == 2
-
-
-def test_a_logic_time_a_nanosecond_ahead_is_an_error():
-    assert len(trip.spice_errors((CASES / "offset_shim_long_step_back.txt").read_text())) == 1
