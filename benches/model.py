@@ -98,10 +98,7 @@ def stack(vdd, header, netlist, folder):
     """The selected stack's current over RBL and RWL, and the leakage of 15 unselected cells of each
     value. Each cell's state is forced through its own write port."""
     body = ["VVDD VDD 0 {vdd}", "VRSEL RSEL 0 DC {vdd}", "VRWLS RWLS 0 DC {vdd}",
-            "XSEL VDD 0 VDD RWLS RSEL VDD 0 rf_cell", "VRL1 RL1 0 DC {vdd}", "VRL0 RL0 0 DC {vdd}"]
-    for row in range(UNSELECTED):
-        body.append(f"XONE{row} VDD 0 VDD 0 RL1 VDD 0 rf_cell")
-        body.append(f"XZERO{row} 0 VDD VDD 0 RL0 VDD 0 rf_cell")
+            "XSEL VDD 0 VDD RWLS RSEL VDD 0 rf_cell"]
     table = Path(folder) / "stack.txt"
     rbl_levels = [round(vdd - 0.01 * index, 4) for index in range(int(0.7 * vdd / 0.01) + 1)][::-1]
     rwl_levels = [round(vdd * index / RWL_STEPS, 4) for index in range(RWL_STEPS + 1)]
@@ -109,11 +106,22 @@ def stack(vdd, header, netlist, folder):
 dc vrsel {rbl_levels[0]} {vdd:.4f} 0.01 vrwls 0 {vdd:.4f} {vdd / RWL_STEPS:.5f}
 let stack_ua = -i(vrsel)*1e6
 wrdata {table} stack_ua
-let leak_one = -i(vrl1)[0]*1e6
-let leak_zero = -i(vrl0)[0]*1e6
+"""
+    deck, log = simulate(folder, "stack", "read stack current over RBL and RWL", header, netlist,
+                         "\n".join(body) + "\n", control)
+
+    # The unselected cells get their own operating point, so the sweep above carries one cell only.
+    body = ["VVDD VDD 0 {vdd}", "VRL1 RL1 0 DC {vdd}", "VRL0 RL0 0 DC {vdd}"]
+    for row in range(UNSELECTED):
+        body.append(f"XONE{row} VDD 0 VDD 0 RL1 VDD 0 rf_cell")
+        body.append(f"XZERO{row} 0 VDD VDD 0 RL0 VDD 0 rf_cell")
+    control = """set num_threads=1
+op
+let leak_one = -i(vrl1)*1e6
+let leak_zero = -i(vrl0)*1e6
 echo leak one_ua $&leak_one zero_ua $&leak_zero
 """
-    deck, log = simulate(folder, "stack", "read stack current and unselected leakage", header, netlist,
+    deck, log = simulate(folder, "leakage", "leakage of 15 unselected cells of each value", header, netlist,
                          "\n".join(body) + "\n", control)
     leak = values(log, "leak", ["one_ua", "zero_ua"], deck)
     try:

@@ -29,9 +29,11 @@ def calibrated_code(log, deck):
 
 def offset(vdd):
     control = sense_deck.start(vdd, tran_ns=400, saves=SAVES)
-    control += "let code = 32\n" + sense_deck.search(vdd, "untrimmed", "0")
+    # The untrimmed offset is only reported, so its search stops at 0.8 mV. The trimmed one starts
+    # 3 mV out, since calibration leaves it within about one step.
+    control += "let code = 32\n" + sense_deck.search(vdd, "untrimmed", "0", resolution_mv=0.8)
     control += sense_deck.calibrate(vdd)
-    control += sense_deck.search(vdd, "trimmed", "0")
+    control += sense_deck.search(vdd, "trimmed", "0", width_mv=3.0)
     deck, log = simulate("offset", "offset of the sense slice before and after its own calibration", control)
     try:
         found = trip.trips(log)
