@@ -145,7 +145,14 @@ Rtrim94 TRIM94 trim_low 500
 Rtrim95 TRIM95 trim_high 500
 
 * CORE
-Xcore VDD 0 VDD VDD VDD VDD VDD CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 TRIM75 TRIM76 TRIM77 TRIM78 TRIM79 TRIM80 TRIM81 TRIM82 TRIM83 TRIM84 TRIM85 TRIM86 TRIM87 TRIM88 TRIM89 TRIM90 TRIM91 TRIM92 TRIM93 TRIM94 TRIM95 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ridge_sense
+* one ammeter for each supply pin of the core
+Vvdd_array VDD VDD_ARRAY 0
+Vvdd_sense VDD VDD_SENSE 0
+Vvdd_chain VDD VDD_CHAIN 0
+Vvdd_read VDD VDD_READ 0
+Vvdd_write VDD VDD_WRITE 0
+Vvdd_ref VDD VDD_REF 0
+Xcore VDD_ARRAY 0 VDD_SENSE VDD_CHAIN VDD_READ VDD_WRITE VDD_REF CLK RE RA0 RA1 RA2 RA3 WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SLEEP CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 TRIM75 TRIM76 TRIM77 TRIM78 TRIM79 TRIM80 TRIM81 TRIM82 TRIM83 TRIM84 TRIM85 TRIM86 TRIM87 TRIM88 TRIM89 TRIM90 TRIM91 TRIM92 TRIM93 TRIM94 TRIM95 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ridge_sense
 Cload0 Q0 0 10f
 Cload1 Q1 0 10f
 Cload2 Q2 0 10f
@@ -167,11 +174,30 @@ Cload15 Q15 0 10f
 .option klu
 .tran 50p 120n 0 500p
 .control
-save i(Vsupply) v(VDD)
+save i(Vsupply) v(VDD) i(Vvdd_array) i(Vvdd_sense) i(Vvdd_chain) i(Vvdd_read) i(Vvdd_write) i(Vvdd_ref)
 run
 * The ladder's decoupling settles well before 90 ns, so the window holds leakage only.
 meas tran supply_current avg i(Vsupply) from=90n to=120n
 let current_ua = -supply_current*1e6
 print current_ua
+* leakage by supply pin
+meas tran array_current avg i(Vvdd_array) from=90n to=120n
+let array_ua = array_current*1e6
+print array_ua
+meas tran sense_current avg i(Vvdd_sense) from=90n to=120n
+let sense_ua = sense_current*1e6
+print sense_ua
+meas tran chain_current avg i(Vvdd_chain) from=90n to=120n
+let chain_ua = chain_current*1e6
+print chain_ua
+meas tran read_decoder_current avg i(Vvdd_read) from=90n to=120n
+let read_decoder_ua = read_decoder_current*1e6
+print read_decoder_ua
+meas tran write_path_current avg i(Vvdd_write) from=90n to=120n
+let write_path_ua = write_path_current*1e6
+print write_path_ua
+meas tran ladder_current avg i(Vvdd_ref) from=90n to=120n
+let ladder_ua = ladder_current*1e6
+print ladder_ua
 .endc
 .end
