@@ -49,7 +49,8 @@ def main():
     control = sense_deck.start(vdd, tran_ns=sense_deck.PERIOD_NS * (3 + len(sense_deck.TRIM_SEARCHES) * (CYCLES_EACH + 2)))
     for code, predicted in sense_deck.TRIM_SEARCHES:
         control += sense_deck.set_code(vdd, code)
-        control += sense_deck.search(vdd, f"c{code}", predicted, width_mv=3.0, cycles=CYCLES_EACH, resolution_mv=0.3)
+        control += sense_deck.search(vdd, f"c{code}", predicted, width_mv=3.0, cycles=CYCLES_EACH, resolution_mv=0.3,
+                                      first_counts=True)
     deck = sense_deck.write_deck(folder, "trim", "trim span and step of the sense slice", header, netlist,
                                  sense_deck.circuit(), control)
     log = sense_deck.run_checked(deck, "trim")

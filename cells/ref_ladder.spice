@@ -1,7 +1,7 @@
 .subckt ref_ladder SLEEP VREF VDD VSS
 
 * LADDER
-* 52 equal units of about 1.75 kohm, VREF three units below VDD, so VREF = 49/52 VDD = 0.942 VDD.
+* 50 equal units of about 1.75 kohm, VREF three units below VDD, so VREF = 47/50 VDD = 0.940 VDD.
 XR0 VDD N1 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR1 N1 N2 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR2 N2 VREF VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
@@ -51,9 +51,7 @@ XR45 N44 N45 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR46 N45 N46 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR47 N46 N47 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR48 N47 N48 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR49 N48 N49 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR50 N49 N50 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR51 N50 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
+XR49 N48 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 
 * FOOTER
 * Cut at the bottom, so VREF rises to VDD in sleep. Cut at the top, it would start the wake-up 130 mV low.
@@ -63,7 +61,7 @@ XWP WAKE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * DECOUPLING
 * The 16 threshold capacitors, 1.9 pF while the switches are closed, hold VREF between reads, so
-* the decoupling is small. Against the 5 kohm tap, VREF is within 3 mV of its level 8 cycles after
-* sleep.
+* the decoupling is small. Against the 5 kohm tap, VREF is back within about 3 mV of its level 8 cycles
+* after sleep.
 XDEC VREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends ref_ladder

@@ -88,4 +88,4 @@ Still open: the span misses 60 mV by 5 to 16 mV. Bit 5's M net has 112 um of met
 
 - **Latch noise read 250 mV rms.** With SAE at VDD the latch settles at its balance point with XR and XT near VSS, so the input pair is in triode and the outputs see the input through cross-coupled devices that barely conduct. The .noise run then referred the latch's own noise to the input through almost no gain. Fix: SAE is set part way up, where the node resets hold XR 0.3 V below VDD and the pair is in saturation as early in a decision, and the noise is taken across XR and XT. The estimate is 1.08 mV rms at tt and counts the resets' noise as well.
 - **Read-1 swing 7% high in the model.** Starting the stack's full current at the RWL's 50% point gave 381 mV of margin at tt against 356 mV on the transistors. Fix: the stack current is tabulated over RWL as well as RBL and integrated along a straight RWL edge through its measured 10% and 90% times, which gives 353 mV.
-- **Bit-error rate at fs_hot over the stretch limit.** The model gave 5.1e-9 against 1e-9 (clean-clone CI of 5d182f7). The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail set the rate, while the read-0 side kept 100 mV or more after its three sigmas at every corner. Fix: the ladder grew from 43 to 52 units with VREF still three units below VDD, so the threshold moved from 0.930 to 0.942 VDD and about 20 mV of margin moved from the read-0 side to the read-1 side at 1.62 V. The model then gave 1.8e-10 at fs_hot and 2.9e-12 at ss_cold, with margin0 80.5 mV at ss_cold and margin1 117.4 mV at fs_hot (`signoff sim signoff/ridge_sense.toml model --corner fs_hot,ss_cold`), and the read bench's read-0 margin at fs_hot fell from 110.6 to 90.5 mV over its 12 samples (`signoff sim signoff/ridge_sense.toml read --corner fs_hot`). The ladder draws 19.4 uA instead of 24 uA at tt, and VREF is back within 2.9 mV of its level 8 cycles after sleep at ss_cold (`python3 benches/offset.py --ladder` through a scratch configuration).
+- **Bit-error rate at fs_hot over the stretch limit.** The model gave 5.1e-9 against 1e-9 (clean-clone CI of 5d182f7). The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail set the rate, while the read-0 side kept 100 mV or more after its three sigmas at every corner. The threshold was therefore moved towards VDD, which trades read-0 margin for read-1 margin, by lengthening the ladder with VREF still three units below VDD. With 52 units (0.942 VDD) the model gave 1.8e-10 at fs_hot and 2.9e-12 at ss_cold, margin0 80.5 mV at ss_cold and margin1 117.4 mV at fs_hot (`signoff sim signoff/ridge_sense.toml model`), and the read bench's read-0 margin at fs_hot fell from 110.6 to 90.5 mV over its 12 samples. But the trim step from code 0 to 1 at tt grew to 4.22 mV, over the 4 mV row: the trip at code 0, with every unit of the RBL side off, moves down as VREF rises, while code 1's stays put (trim bench at tt with scratch ladders: code 0 at -95.9, -96.3, -97.2 and -98.2 mV for 46, 48, 50 and 52 units, code 1 at -93.3 to -93.8 mV). The rate at fs_hot was 1.5e-9, 7.1e-10 and 3.6e-10 for 46, 48 and 50 units (model at fs_hot, same ladders). Fix: 50 units, VREF = 0.940 VDD. The largest trim step is then 3.45 mV at tt and at most 3.29 mV at the other corners, the span at least 76.4 mV (sf_cold), and VREF is back within 3.0 mV of its level 8 cycles after sleep at ss_cold (`python3 benches/offset.py --ladder` through a scratch configuration).
