@@ -1,7 +1,7 @@
 .subckt ref_ladder SLEEP VREF VDD VSS
 
 * LADDER
-* 50 equal units of about 1.75 kohm, VREF three units below VDD, so VREF = 47/50 VDD = 0.940 VDD.
+* 48 equal units of about 1.75 kohm, VREF three units below VDD, so VREF = 45/48 VDD = 0.9375 VDD.
 XR0 VDD N1 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR1 N1 N2 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR2 N2 VREF VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
@@ -49,9 +49,7 @@ XR43 N42 N43 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR44 N43 N44 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR45 N44 N45 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 XR46 N45 N46 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR47 N46 N47 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR48 N47 N48 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
-XR49 N48 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
+XR47 N46 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 
 * FOOTER
 * Cut at the bottom, so VREF rises to VDD in sleep. Cut at the top, it would start the wake-up 130 mV low.

@@ -1,6 +1,6 @@
 # ridge-sense
 
-ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for the descriptor queues of a network switch. It does one read and one write, to different rows, in every 5 ns cycle at 1.62 to 1.98 V and -40 to 85 C. The bit cell is a conventional 8T cell with a single-ended read bitline (RBL). Each RBL is sensed by a StrongARM latch against a threshold 0.93 VDD from a resistor ladder. Every latch trims out its own offset at power-up with a 6-bit MIM bank on its integrating nodes, driven by a successive-approximation search in SystemVerilog (ridge_cal), so a small bitline swing is enough to read.
+ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for the descriptor queues of a network switch. It does one read and one write, to different rows, in every 5 ns cycle at 1.62 to 1.98 V and -40 to 85 C. The bit cell is a conventional 8T cell with a single-ended read bitline (RBL). Each RBL is sensed by a StrongARM latch against a threshold 0.94 VDD from a resistor ladder. Every latch trims out its own offset at power-up with a 6-bit MIM bank on its integrating nodes, driven by a successive-approximation search in SystemVerilog (ridge_cal), so a small bitline swing is enough to read.
 
 ```
    RA[3:0] RE            WA[3:0] WE             D[15:0]

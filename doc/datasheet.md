@@ -1,6 +1,6 @@
 # ridge-sense datasheet
 
-ridge-sense is a 256-bit register-file macro, 16 words of 16 bits, in SKY130 at transistor level. It does one read and one write, to different rows, in every 5 ns cycle from 1.62 to 1.98 V and -40 to 85 C. The bit cell is an 8T cell with a single-ended read bitline. Each bitline is sensed by a StrongARM latch against a threshold of 0.93 VDD, and every latch trims its own offset at power-up with a 6-bit MIM bank driven by an on-chip successive-approximation search (ridge_cal).
+ridge-sense is a 256-bit register-file macro, 16 words of 16 bits, in SKY130 at transistor level. It does one read and one write, to different rows, in every 5 ns cycle from 1.62 to 1.98 V and -40 to 85 C. The bit cell is an 8T cell with a single-ended read bitline. Each bitline is sensed by a StrongARM latch against a threshold of 0.94 VDD, and every latch trims its own offset at power-up with a 6-bit MIM bank driven by an on-chip successive-approximation search (ridge_cal).
 
 ## Ports
 

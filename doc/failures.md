@@ -84,8 +84,22 @@ Still open: the span misses 60 mV by 5 to 16 mV. Bit 5's M net has 112 um of met
 - **Attempt 9, three MIMs in series and a smaller pair (kept).** A unit of three 1 x 1 um MIMs in series has a third of the smallest MIM, so the node needs less capacitance for the same step. The span fell to 54 mV at sf_cold with the 6 um pair, so the pair went to two fingers of 1.75 um, which raises the trip shift per unit of imbalance. With 3 um the average step at ff_hot came to 3.27 mV and the largest carry to 4.04 mV. With 3.5 um: span 93.5, 84.2, 80.5 and 97.0 mV and largest step 3.64, 2.91, 2.80 and 3.24 mV at ff_hot, fs_hot, sf_cold and ss_cold (trim bench, first-cut chain), and 507 and 391 fJ a decision at tt (read bench). With the wire loads of the 448 um sense row and the switch buffers below, the macro at tt draws 2.95 mW: sense slices 1.69, SAE chain and its lines 0.62, write path 0.46, read decoder 0.10, ladder 0.04 and array 0.03 mW (`signoff run signoff/ridge_sense.toml`). That meets the 3.0 mW limit but not the 2.7 mW aimed for, and the sense row's long lines cost about 0.15 mW of it. A node reset of 2 um instead of 3 um stopped the code 3 search from converging at ss_cold and was not kept.
 - **Switch lines of the 448 um sense row.** With the slice drawn 28 um wide the 16 slices stand in one row, and the PCHB, THB and CALB lines grew from 55 to 133 fF. The first-cut buffers (1.5 and 3 um) then closed the switches too slowly at ss_cold, the inputs were not back at the same level every cycle, and the trim searches at codes 0, 1 and 7 ended about 2 mV wide. Fix: buffers of 3.6 and 7.2 um (3 and 6 um for CALB), which give a span of 94.1 mV and a largest step of 3.07 mV there (trim bench at ss_cold).
 
+## Simulation time
+
+- **Device bypass broke latch decisions.** With ngspice's bypass option in every simulation, a slice bench ran about a fifth faster and its trip points moved by about 0.1 mV at tt (trim and offset at tt, nominal sample). In the clean-clone CI run of 10dcc39, though, latches stopped resolving in some runs at sf_cold: an offset search ended 1.26 V wide, a read of 0 took 5.3 ns to decide and gave -149 mV of margin, and the model's code 32 search did not converge. Bypass keeps a transistor's last evaluation while its voltages move less than the tolerances, and a latch that starts near balance moves slowly at first. The same runs without bypass gave 1.91 mV trimmed and 96.7 mV of read-0 margin at worst over five samples at sf_cold (`signoff sim signoff/ridge_sense.toml read offset --corner sf_cold --samples 5`). Not kept.
+
 ## Read-path model
 
 - **Latch noise read 250 mV rms.** With SAE at VDD the latch settles at its balance point with XR and XT near VSS, so the input pair is in triode and the outputs see the input through cross-coupled devices that barely conduct. The .noise run then referred the latch's own noise to the input through almost no gain. Fix: SAE is set part way up, where the node resets hold XR 0.3 V below VDD and the pair is in saturation as early in a decision, and the noise is taken across XR and XT. The estimate is 1.08 mV rms at tt and counts the resets' noise as well.
 - **Read-1 swing 7% high in the model.** Starting the stack's full current at the RWL's 50% point gave 381 mV of margin at tt against 356 mV on the transistors. Fix: the stack current is tabulated over RWL as well as RBL and integrated along a straight RWL edge through its measured 10% and 90% times, which gives 353 mV.
-- **Bit-error rate at fs_hot over the stretch limit.** The model gave 5.1e-9 against 1e-9 (clean-clone CI of 5d182f7). The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail set the rate, while the read-0 side kept 100 mV or more after its three sigmas at every corner. The threshold was therefore moved towards VDD, which trades read-0 margin for read-1 margin, by lengthening the ladder with VREF still three units below VDD. With 52 units (0.942 VDD) the model gave 1.8e-10 at fs_hot and 2.9e-12 at ss_cold, margin0 80.5 mV at ss_cold and margin1 117.4 mV at fs_hot (`signoff sim signoff/ridge_sense.toml model`), and the read bench's read-0 margin at fs_hot fell from 110.6 to 90.5 mV over its 12 samples. But the trim step from code 0 to 1 at tt grew to 4.22 mV, over the 4 mV row: the trip at code 0, with every unit of the RBL side off, moves down as VREF rises, while code 1's stays put (trim bench at tt with scratch ladders: code 0 at -95.9, -96.3, -97.2 and -98.2 mV for 46, 48, 50 and 52 units, code 1 at -93.3 to -93.8 mV). The rate at fs_hot was 1.5e-9, 7.1e-10 and 3.6e-10 for 46, 48 and 50 units (model at fs_hot, same ladders). Fix: 50 units, VREF = 0.940 VDD. The largest trim step is then 3.45 mV at tt and at most 3.29 mV at the other corners, the span at least 76.4 mV (sf_cold), and VREF is back within 3.0 mV of its level 8 cycles after sleep at ss_cold (`python3 benches/offset.py --ladder` through a scratch configuration).
+- **Bit-error rate at fs_hot over the stretch limit.** The model gave 5.1e-9 against 1e-9 (clean-clone CI of 5d182f7). The minimum read stack's current spreads by 11% over mismatch there, 35.9 mV rms on a mean read-1 margin of 207 mV, and that tail set the rate, while the read-0 side kept 100 mV or more after its three sigmas at every corner. We moved the threshold towards VDD, which trades read-0 margin for read-1 margin, by lengthening the ladder with VREF still three units below VDD, and tried each length on the rows that move with the threshold (scratch configurations that give ref_ladder another schematic, `signoff sim` of model at fs_hot, trim at tt and drift at tt).
+
+  | Ladder units | VREF | Rate at fs_hot | Largest trim step at tt | Drift at tt, two samples |
+  |---|---|---|---|---|
+  | 43 (first cut) | 0.930 VDD | 5.1e-9 | 3.33 mV | 3.01 mV |
+  | 46 | 0.935 VDD | 1.5e-9 | 3.43 mV | 3.97 mV |
+  | 48 | 0.9375 VDD | 7.1e-10 | 3.26 mV | 2.14 mV |
+  | 50 | 0.940 VDD | 3.6e-10 | 3.45 mV | 8.79 mV |
+  | 52 | 0.942 VDD | 1.8e-10 | 4.22 mV | |
+
+  The trim figures for 46, 50 and 52 units and the rates for 46 and 50 units came from runs with device bypass on (see Simulation time). The trip at code 0, with every unit of the RBL side off, moves down as VREF rises while code 1's stays put, so the step between them grows (code 0 at -95.9, -96.3, -97.2 and -98.2 mV for 46 to 52 units). At 50 units the codes calibrated cold at 1.62 V and hot at 1.98 V drifted three codes apart in one sample. Fix: 48 units. The rate is then 7.1e-10 at fs_hot and 1.0e-11 at ss_cold, margin0 88.3 mV at ss_cold and margin1 109.7 mV at fs_hot, the largest trim step 3.26 mV (tt) and the span at least 76.4 mV (sf_cold), and VREF is back within 3.1 mV of its level 8 cycles after sleep at ss_cold (`python3 benches/offset.py --ladder` through a scratch configuration). The ladder draws 21.1 uA at tt instead of 24 uA.
