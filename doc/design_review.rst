@@ -19,17 +19,17 @@ First round
      - Power at typical with a checkerboard read and write every cycle comes to 3.1 to 3.7 mW against the 3.0 mW limit, mostly from 16 latches switching about 250 fF each and ridge_cal's flip-flops clocked all the time.
      - Serious
      - SAE is a pulse that ends once the output latch has captured, and ridge_cal's clock stops at CAL_DONE. The trim units are three 1 x 1 um MIMs in series with floating off units, so each integrating node needs less capacitance for the same step, and the input pair was cut to two fingers of 1.75 um. Power at tt is 2.95 mW, within the limit but not with the 10% margin aimed for. Nine attempts are recorded in doc/failures.md.
-     - Row power (macro at tt in ``signoff run signoff/ridge_sense.toml``, 2.95 mW, with the per-supply breakdown in the README). Latch energy from the read bench at tt (``signoff sim signoff/ridge_sense.toml read --corner tt --samples 0``: 507 fJ reading a 1 and 391 fJ reading a 0 on the schematic).
+     - Row power (macro at tt in ``signoff run signoff/ridge_sense.toml``, 2.94 mW, with the per-supply breakdown in the README). Latch energy from the read bench at tt (``signoff sim signoff/ridge_sense.toml read --corner tt --samples 0``: 507 fJ reading a 1 and 391 fJ reading a 0 on the schematic).
    * - R2
      - A 300 ns transient of a 5,000-device macro takes about 20 minutes a corner, so CI overruns 30 minutes.
      - Serious
-     - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). With the three-MIM trim units the macro still takes about 19 minutes at tt when five run at once, over the 10 minute aim, so the five macro runs set CI's length.
-     - The clean-clone CI run of commit 5d182f7 took 57 minutes on 8 cores, over the 30 minutes aimed for. The macro runs take about 24 minutes of one core each at tt with the logic built by Verilator, and the 60 offset samples, each a calibration and two trip searches of 34 cycles in all, take about as much CPU again, so the run is bound by its total CPU.
+     - One macro run a corner serves the function, calibration, access and power rows. The circuit was cut from 8,825 to about 4,400 transistors, the deck uses KLU, a 200 ps step limit and a relative tolerance of 2e-3, and the pattern was shortened (see the README's notes on the macro pattern). With the three-MIM trim units a macro run still takes 21.8 minutes of one core at tt, over the 10 minute aim, so the five macro runs set CI's length.
+     - The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores, over the 30 minutes aimed for. A macro run takes 21.8 minutes of one core at tt on its own and 31 to 35 minutes beside the other benches, and the 60 offset samples, each a calibration and two trip searches, share the remaining cores meanwhile (README, CI run time).
    * - R3
      - At fs_hot a pure-NMOS read stack is slow while a CMOS delay chain is fast, so the RBL swing at SAE falls to about 125 mV and the read-1 margin to 5 to 18 mV.
      - Serious
      - The SAE chain's falling edges pass through two series NMOS sized like the read stack. The read-1 budget is set at fs_hot and ss_cold.
-     - Row function at fs_hot. Project rows read1_margin and read0_margin, at least 40 mV at the SAE instant with 12 mismatch samples at every corner (read bench; worst 129 and 111 mV, both at fs_hot).
+     - Row function at fs_hot. Project rows read1_margin and read0_margin, at least 40 mV at the SAE instant with 12 mismatch samples at every corner (read bench in the clean-clone CI run of commit fb24611; worst 202 and 98.6 mV, both at fs_hot).
    * - R4
      - Leaving SLEEP, VREF recovers through the ladder with a time constant of 2 to 8 ns, so the first reads can fail.
      - Serious
@@ -69,7 +69,7 @@ First round
      - A ladder fault moves the model and the transistors alike, so no gated figure moves.
      - Minor
      - The project's own rows on the model's read margins gate at every corner, and the circuit fault aimed at them is an SAE chain two stages short.
-     - Rows model_margin0 and model_margin1 at every corner (model bench in the clean-clone CI run of commit 5d182f7: 100.0 and 98.0 mV at the worst corners). The planted fault sae_chain_short brings margin1_mv to 10.7 mV at fs_hot in the faults check of the same run.
+     - Rows model_margin0 and model_margin1 at every corner (model bench in the clean-clone CI run of commit fb24611: 88.3 and 109.7 mV at the worst corners). The planted fault sae_chain_short brings margin1_mv to 22.5 mV at fs_hot in the faults check of the same run.
 
 Second round
 ------------

@@ -28,32 +28,32 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-The figures in the table are from the clean-clone CI run of commit 5d182f7 (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below). The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
+The figures in the table are from the clean-clone CI run of commit fb24611 (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below). The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
 | Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 1.733 ns | ss_cold | transistors with logic, schematic slice |
+| Read access, clock to valid Q | at most 3.0 ns | 1.751 ns | ss_cold | transistors with logic, schematic slice |
 | Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.35 mV | ff_hot | schematic |
-| Sense offset before calibration, 12 samples a corner | reported | 41.2 mV | ff_hot | schematic |
-| Trim span, the smaller sign | at least 60 mV | 75.9 mV | sf_cold | schematic |
-| Trim step, largest across the carries (project row) | at most 4 mV | 3.33 mV | tt | schematic |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.23 mV | ff_hot | schematic |
+| Sense offset before calibration, 12 samples a corner | reported | 36.5 mV | ff_hot | schematic |
+| Trim span, the smaller sign | at least 60 mV | 76.4 mV | sf_cold | schematic |
+| Trim step, largest across the carries (project row) | at most 4 mV | 3.26 mV | tt | schematic |
 | Hold SNM, 30 samples a corner | at least 200 mV | 475 mV | sf_cold | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 416 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.946 mW | tt | transistors with logic |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.941 mW | tt | transistors with logic |
 | Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
-| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 129 mV | fs_hot | schematic |
-| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 111 mV | fs_hot | schematic |
-| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 98.0 mV | fs_hot | model |
-| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 100.0 mV | ss_cold | model |
-| Model against transistors at tt | at most 10% | 1.39% | tt | model and schematic |
-| Read bit-error rate (stretch) | at most 1e-9 | 5.1e-9 (missed) | fs_hot | model |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 202 mV | fs_hot | schematic |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 98.6 mV | fs_hot | schematic |
+| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 109.7 mV | fs_hot | model |
+| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 88.3 mV | ss_cold | model |
+| Model against transistors at tt | at most 10% | 1.41% | tt | model and schematic |
+| Read bit-error rate (stretch) | at most 1e-9 | 7.1e-10 | fs_hot | model |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot | schematic |
-| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 2.97 mV | tt | schematic |
+| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 2.25 mV | tt | schematic |
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
 
-Power at tt is 2.946 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
+Power at tt is 2.941 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
 
 | Part | Power |
 |---|---|
@@ -61,7 +61,7 @@ Power at tt is 2.946 mW, within the 3.0 mW limit but short of the 10% margin tha
 | SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.620 mW |
 | Write path (write decoder and 16 write drivers) | 0.462 mW |
 | Read decoder and read wordlines | 0.103 mW |
-| Reference ladder | 0.043 mW |
+| Reference ladder | 0.039 mW |
 | Array | 0.026 mW |
 
 The attempts that brought it from 4.26 mW are recorded in doc/failures.md under "Power over the limit". The three corner crossings outside the locked corners are in doc/corners.md.
@@ -121,16 +121,16 @@ benches/model.py computes the RBL margin at the SAE instant, swing minus thresho
 - the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from the same CI run (the bench takes 2.7 minutes of one core a corner):
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from the same CI run (the bench takes 1.5 minutes of one core at tt on its own, and 2.8 to 4.5 minutes a corner in CI):
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| margin0_mv (project row) | at least 40 mV | 117.8 | 100.0 | 132.3 | 101.6 | 105.8 |
-| margin1_mv (project row) | at least 40 mV | 232.3 | 149.5 | 330.3 | 342.8 | 98.0 |
-| ber (stretch) | at most 1e-9 | 4.6e-19 | 6.1e-11 | 3.4e-31 | 4.0e-21 | 5.1e-9 (missed) |
-| margin_error_pct | at most 10% at tt | 1.39 | 3.19 | 1.40 | 2.62 | 2.23 |
+| margin0_mv (project row) | at least 40 mV | 104.6 | 88.3 | 118.2 | 90.1 | 94.1 |
+| margin1_mv (project row) | at least 40 mV | 245.2 | 161.2 | 344.8 | 354.6 | 109.7 |
+| ber (stretch) | at most 1e-9 | 2.4e-20 | 1.0e-11 | 4.0e-33 | 4.9e-22 | 7.1e-10 |
+| margin_error_pct | at most 10% at tt | 1.41 | 3.42 | 1.63 | 2.76 | 2.17 |
 
-The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 207 mV.
+The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 219 mV. The threshold sits at 45/48 of VDD rather than the first cut's 40/43, which moved about 10 mV of margin from the read-0 side to the read-1 side at 1.62 V and brought the rate there from 5.1e-9 to 7.1e-10 (doc/failures.md, Read-path model).
 
 ## Set-up
 
@@ -184,3 +184,16 @@ The whole-circuit bench (benches/macro.sp, typed out by benches/macro.py) runs t
 Q is sampled 0.2 ns before each following CLK rise. access_ns is printed for every read that changes a bit, and power_mw is the average supply power over the checkerboard cycles, less the first.
 
 The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shorten it, the calibration wait went from 18 to 16 cycles, the sleep from 6 to 3 cycles, the second write-port case after the last write and the late-D write were folded into the wake time, and the idle cycle at the end was dropped (63 cycles in all). What remains is the least that covers calibration, the checkerboard and its inverse on every row, and the sleep and wake sequence.
+
+## CI run time
+
+The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute.
+
+The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. At tt it takes 11,157 time points (2,556 of them rejected) and 48,590 Newton iterations, about 19 ms each in device evaluation and 3 ms in KLU, 21.8 minutes of one core on its own (`rusage` appended to the macro deck of an earlier CI run). Five of them beside the other benches took 31 to 35 minutes each in the run above, the cold corners longest. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
+
+What has been cut so far:
+
+- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in the run above, and 1.5 minutes at tt on its own.
+- The trim bench counts the first cycle at each code as a bound of its bracket, which takes it from 102 to 87 cycles at tt with trip points within 0.2 mV of before.
+- The offset bench stops the untrimmed search, which is only reported, at 0.8 mV and starts the trimmed one 3 mV out, 31 to 33 cycles a sample instead of 34.
+- ngspice's device bypass took a fifth off a slice bench but stopped latches from resolving at sf_cold, so it is not used (doc/failures.md, Simulation time).

@@ -28,30 +28,30 @@ A read and a write of the same row in one cycle give undefined Q. Input setup an
 
 ## Performance
 
-Every figure below is from the clean-clone CI run of commit 5d182f7 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads, "transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" means the read-path model with parameters from the same run's transistor benches.
+Every figure below is from the clean-clone CI run of commit fb24611 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads, "transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" means the read-path model with parameters from the same run's transistor benches.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Bit errors, pattern written and read back, typical alone | 0 | 0 | tt | transistors with logic |
 | Bit errors, pattern written and read back | 0 | 0 | every corner | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 1.733 ns | ss_cold | transistors with logic, schematic slice |
+| Read access, clock to valid Q | at most 3.0 ns | 1.751 ns | ss_cold | transistors with logic, schematic slice |
 | Calibration done after reset | at most 40 cycles | 14 cycles | every corner | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.35 mV | ff_hot sample 9 | schematic |
-| Sense offset before calibration, 12 samples a corner | reported | 41.2 mV | | schematic |
-| Trim span, the smaller sign | at least 60 mV | 75.9 mV | sf_cold | schematic |
-| Trim step, largest across the carries (project row) | at most 4 mV | 3.33 mV | tt | schematic |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.23 mV | ff_hot sample 11 | schematic |
+| Sense offset before calibration, 12 samples a corner | reported | 36.5 mV | ff_hot sample 3 | schematic |
+| Trim span, the smaller sign | at least 60 mV | 76.4 mV | sf_cold | schematic |
+| Trim step, largest across the carries (project row) | at most 4 mV | 3.26 mV | tt | schematic |
 | Hold SNM, 30 samples a corner | at least 200 mV | 474.6 mV | sf_cold sample 18 | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 415.7 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.946 mW | tt | transistors with logic |
-| Read bit-error rate at the 3.0 ns access (stretch) | at most 1e-9 | 5.1e-9 (missed) | fs_hot | model |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.941 mW | tt | transistors with logic |
+| Read bit-error rate at the 3.0 ns access (stretch) | at most 1e-9 | 7.1e-10 | fs_hot | model |
 | Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
-| Model against transistors, RBL margin at the sense instant | at most 10% | 1.39% | tt | model and schematic |
-| Read-0 margin less residual and three sigmas (project row) | at least 40 mV | 100.0 mV | ss_cold | model |
-| Read-1 margin less residual and three sigmas (project row) | at least 40 mV | 98.0 mV | fs_hot | model |
-| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 129.0 mV | fs_hot sample 6 | schematic |
-| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 110.6 mV | fs_hot sample 7 | schematic |
+| Model against transistors, RBL margin at the sense instant | at most 10% | 1.41% | tt | model and schematic |
+| Read-0 margin less residual and three sigmas (project row) | at least 40 mV | 88.3 mV | ss_cold | model |
+| Read-1 margin less residual and three sigmas (project row) | at least 40 mV | 109.7 mV | fs_hot | model |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 202.4 mV | fs_hot sample 12 | schematic |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 98.6 mV | fs_hot sample 7 | schematic |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot sample 9 | schematic |
-| Offset after a move across temperature and supply, codes held (project row) | at most 5 mV | 2.97 mV | tt sample 2 | schematic |
+| Offset after a move across temperature and supply, codes held (project row) | at most 5 mV | 2.25 mV | tt sample 2 | schematic |
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
 | Calibration testbench failures, Icarus and Verilator | 0 | 0 | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | logic |
@@ -64,7 +64,7 @@ The slice's decision time comes from `signoff run signoff/sense_slice.toml` in t
 
 ## Power
 
-Power at tt is 2.946 mW with a read and a write of a checkerboard every cycle (macro at tt). It splits by supply ammeter as follows.
+Power at tt is 2.941 mW with a read and a write of a checkerboard every cycle (macro at tt). It splits by supply ammeter as follows.
 
 | Part | Power |
 |---|---|
@@ -72,7 +72,7 @@ Power at tt is 2.946 mW with a read and a write of a checkerboard every cycle (m
 | SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.620 mW |
 | Write path (write decoder and 16 write drivers) | 0.462 mW |
 | Read decoder and read wordlines | 0.103 mW |
-| Reference ladder | 0.043 mW |
+| Reference ladder | 0.039 mW |
 | Array | 0.026 mW |
 
 The split is from the per-supply ammeters of the macro at tt in the same CI run. ridge_cal's own power after CAL_DONE is not in these figures, because the macro simulates it as logic.
@@ -81,19 +81,18 @@ The split is from the per-supply ammeters of the macro at tt in the same CI run.
 
 After RST_N rises, ridge_cal holds CAL high. The read wordlines and the bitline precharge are then off, each calibration switch ties its RBL to the threshold while CLK is low, and every latch fires on equal inputs. The search starts at code 32 and tries each of the six bits from the MSB, two cycles a bit. It samples the 16 decisions on the CLK rise and changes codes only while CLK is low. CAL_DONE rises 14 cycles after the RST_N release, and the logic's clock then stops.
 
-The trim code is offset binary. Bit k switches 2^k units, each three 1 x 1 um cap_mim_m3_1 in series, onto the RBL side when set and onto the threshold side when clear, so the connected capacitance is the same at every code. The trim transfer is in the plot below. The codes are held through temperature and supply moves: a bank calibrated at -40 C and 1.62 V and read at 85 C and 1.98 V, or the reverse, keeps its offset within 2.97 mV (drift bench at tt, two samples).
+The trim code is offset binary. Bit k switches 2^k units, each three 1 x 1 um cap_mim_m3_1 in series, onto the RBL side when set and onto the threshold side when clear, so the connected capacitance is the same at every code. The trim transfer is in the plot below. The codes are held through temperature and supply moves: a bank calibrated at -40 C and 1.62 V and read at 85 C and 1.98 V, or the reverse, keeps its offset within 2.25 mV (drift bench at tt, two samples).
 
 ## Sleep and wake
 
-SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VREF rises to VDD, and the standby current at ff_hot is 35.1 uA, most of it leakage of the array, decoders and write drivers, which have no power gating. After SLEEP falls, RE must stay low for 8 cycles while VREF settles. The macro bench sleeps for 3 cycles, wakes for 8 with a write in the first, and then reads back with no error at every corner.
+SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VREF rises to VDD, and the standby current at ff_hot is 35.1 uA. By supply pin it is 24.7 uA in the 16 sense slices, 5.0 uA in the write path, 2.5 uA in the SAE chain, 1.8 uA in the read decoder, 0.95 uA in the array and 0.05 uA in the ladder (standby bench at ff_hot). Nothing but the ladder is gated. After SLEEP falls, RE must stay low for 8 cycles while VREF settles. The macro bench sleeps for 3 cycles, wakes for 8 with a write in the first, and then reads back with no error at every corner.
 
 ## Known limits
 
 - Power at tt is within the specification's 3.0 mW but short of the 10% margin aimed for (2.7 mW). The sense slices take 1.69 mW of it.
 - The drawn slice does not yet stand in for the schematic. Extracted, the trim span is 44 to 55 mV against 60 mV at every corner, because the wiring of the floating trim-unit plates and of the integrating nodes adds capacitance that the schematic lacks, and its decision takes 1.15 ns at ss_cold against the project's 1.0 ns. Read access is therefore judged on the schematic slice with the floor plan's wire loads.
 - At the MIM corners crossed with the transistor corners (run outside CI), the trim step reaches 5.37 mV at ff_hot with high-value capacitors and the span falls to 54.0 mV at ss_cold with low-value capacitors.
-- The bit-error rate misses its stretch limit at fs_hot (5.1e-9), where the minimum read stack's current spreads by 11% over mismatch.
-- The standby current misses its stretch limit (35.1 uA at ff_hot), since the array, decoders and write drivers have no power gating.
+- The standby current misses its stretch limit (35.1 uA at ff_hot). The sense slices leak 24.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
 - After CAL_DONE, ridge_cal's one flip-flop on the free-running clock and its clock gate draw 12.5 uW at ss_100C_1v60 (report_power on the routed design of the third flow attempt, whose clocking of these two cells the final design keeps), above the plan's 0.01 mW for the calibrated logic.
 - The latch noise (1.08 mV rms at tt) is an estimate from .noise, since ngspice has no periodic noise analysis.
 
