@@ -107,8 +107,7 @@ dc vrsel {rbl_levels[0]} {vdd:.4f} 0.01 vrwls 0 {vdd:.4f} {vdd / RWL_STEPS:.5f}
 let stack_ua = -i(vrsel)*1e6
 wrdata {table} stack_ua
 """
-    deck, log = simulate(folder, "stack", "read stack current over RBL and RWL", header, netlist,
-                         "\n".join(body) + "\n", control)
+    simulate(folder, "stack", "read stack current over RBL and RWL", header, netlist, "\n".join(body) + "\n", control)
 
     # The unselected cells get their own operating point, so the sweep above carries one cell only.
     body = ["VVDD VDD 0 {vdd}", "VRL1 RL1 0 DC {vdd}", "VRL0 RL0 0 DC {vdd}"]
