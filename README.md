@@ -187,7 +187,7 @@ The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shor
 
 ## CI run time
 
-The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute.
+The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute. A second clean-clone run, of commit 2686f30, gave identical figures in 48.0 minutes and 340 CPU minutes (spec 40.1, faults 6.5), so the length moves by several minutes with the machine's load alone.
 
 The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. At tt it takes 11,157 time points (2,556 of them rejected) and 48,590 Newton iterations, about 19 ms each in device evaluation and 3 ms in KLU, 21.8 minutes of one core on its own (`rusage` appended to the macro deck of an earlier CI run). Five of them beside the other benches took 31 to 35 minutes each in the run above, the cold corners longest. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
 
