@@ -393,7 +393,7 @@ def mim(canvas, x, y, size, contacts=1):
 
 
 # TRIM FIELD
-# A group is two series units on one column, mirrored about the via2 of their shared M plate.
+# A group is two series units on one column, mirrored about their M plates in the middle.
 # A unit climbs from XCA on X: each MIM's bottom plate reaches past its capm to a via3 whose met4
 # is the next MIM's top plate, and its last MIM sits on M. Unrelated met3 keeps 1.34 um from any
 # capm, which sets the column pitch and the step from one MIM to the next.
@@ -403,44 +403,79 @@ def unit_chain(path):
     return sum(1 for name, nodes, model, params in items if model.startswith("sky130_fd_pr__cap_mim"))
 
 
+def trim_enables(path):
+    """The gate net of each trim bank instance."""
+    items = read_netlist(path)["sense_slice"]["items"]
+    return {name: nodes[1] for name, nodes, model, params in items if model.startswith("sense_trim")}
+
+
 CHAIN = unit_chain(NETLIST)
+ENABLES = trim_enables(NETLIST)
 MIM_STEP = 2.76
 UNIT_HEIGHT = (CHAIN - 1) * MIM_STEP + 1.0
 COLUMN_PITCH = 2.5
 COLUMN_LEFT = 1.0
+
+# DEVICE STRIP
+# In the bottom row a strip across the slice parts each group's lower and upper unit, and holds the
+# group's XS and XO fingers on shared gates under its own M band. Levels are from the top edge of
+# the lower units' capm.
+STRIP = 3.5
+VSS_TAP = (0.13, 0.54)
+N_DIFF = (0.81, 1.23)
+GATE_BAR = (1.36, 1.69)
+GATE_Y = 1.525  # EN in met1
+MID = 1.75  # M bridges in met3, via stacks to the spines, 1.58 um from the capm on either side
+P_DIFF = (1.77, 2.19)
+NR_Y = 2.53  # NR in met1
+VDD_TAP = (2.83, 3.24)
+NWELL = (1.57, 3.42)
+FINGER_STEP = 0.43
+
+STRIP_GROUP_HEIGHT = 2 * UNIT_HEIGHT + STRIP
 GROUP_HEIGHT = 2 * UNIT_HEIGHT + 0.84
 GROUP_MIDDLE = GROUP_HEIGHT / 2
-GROUP_PITCH = GROUP_HEIGHT + 1.48
+ROW_GAP_FIELD = 1.48
 
-# Rows from the switches up, columns from the slice's edge to the axis; None is the pad's place.
-# Each bit is one cluster a side, the small bits nearest their switches, so the M nets stay short
-# and grow with the weight.
+# Rows from the bottom up, columns from the slice's edge to the device column. The bottom row holds
+# the three small bits, each group with its own switches in the row's strip. Every other row holds
+# one bit, whose switches stand in one cell in the device column between the inner column and the
+# axis, so a row's M net is its plates, the met3 between them and a few um to the cell.
 FIELD = [
-    [2, 2, 1, 3, 0],
-    [4, 4, 3, 3, 3],
-    [4, 4, 4, 4, 4],
-    [4, 5, 5, 5, 5],
-    [5, 5, 5, 5, 5],
-    [5, 5, 5, 5, 5],
-    [None, None, None, 5, 5],
+    [2, 2, 1, 0],
+    [3, 3, 3, 3],
+    [4, 4, 4, 4],
+    [4, 4, 4, 4],
+    [5, 5, 5, 5],
+    [5, 5, 5, 5],
+    [5, 5, 5, 5],
+    [5, 5, 5, 5],
 ]
-PAD_ROW = 6  # the pads take the outer three columns of the top row
 
-# Each bit has one met2 line down to the lanes, beside a column that every run of the bit in a row
-# takes. A run's M plates are bridged in met3 between the columns, and one via2 joins the run to the line.
-# The long lines of bits 4 and 5 run mid-gap ("G"), clear of the plates' met3. At the column's edge
-# they bent the 31 to 32 step to 4.8 mV at ff_hot.
-LINES = {0: (4, "C"), 1: (2, "R"), 2: (1, "R"), 3: (3, "L"), 4: (0, "G"), 5: (4, "G")}
-LINE_X = {"L": -0.22, "C": 0.5, "R": 1.22, "G": 1.75}
-VIA_X = {"L": 0.03, "C": 0.5, "R": 0.97, "G": 0.97}
-# No M line runs beside the X spine: M to X coupling adds to that bit's weight.
-X_SPINE = 10.25
+# Vertical met2 lines of the left bank. An EN line rises from the lanes to the bit's top row and
+# lands on its gate contacts. In the device column each line keeps to one source or drain strip of
+# the cells, so it passes the other rows' cells. NR keeps to the column's outer edge and the M links
+# of bits 4 and 5 to its inner edge, with the EN lines between them. NR beside the M links, or
+# beside the EN line of bit 5, took 1.2 to 2 mV of span.
+DEVICE_LEFT = 9.75  # the cells' diffusion, clear of the inner column's capm with the nwell
+EN_X = {0: 8.075, 1: 5.575, 2: 3.075}
+CELL_GATE = {3: 6, 4: 2, 5: 4}  # the source strip under each bit's gate contact
+M_VIA = 1  # next to the inner column, so the met3 from its band stays short
+M_LINK = 7
+NR_STRIP = 0
+CELL_PITCH = 3.3
+X_SPINE = 7.75
+RESET_LEFT = 12.4
 
 
-def series_unit(canvas, x, base, upper):
+def cell_strips(fingers):
+    return [DEVICE_LEFT + 0.145 + index * FINGER_STEP for index in range(fingers + 1)]
+
+
+def series_unit(canvas, x, base, height, upper):
     """The unit's MIMs from XCA up, each bottom plate joined by a via3 to the next top plate."""
     def at(offset):
-        return base + GROUP_HEIGHT - offset if upper else base + offset
+        return base + height - offset if upper else base + offset
 
     def band(layer, x0, low, high, x1):
         canvas.box(layer, x0, min(at(low), at(high)), x1, max(at(low), at(high)))
@@ -455,37 +490,257 @@ def series_unit(canvas, x, base, upper):
         band("met4", x + 0.335, low + 1.095, low + MIM_STEP + 0.665, x + 0.665)
 
 
-def group(canvas, x, base, units):
-    series_unit(canvas, x, base, False)
+def group(canvas, x, base, height, units):
+    series_unit(canvas, x, base, height, False)
     plate = UNIT_HEIGHT - 1.14
     if units == 2:
-        series_unit(canvas, x, base, True)
-        canvas.box("met3", x - 0.14, base + plate, x + 1.14, base + GROUP_HEIGHT - plate)
+        series_unit(canvas, x, base, height, True)
+        canvas.box("met3", x - 0.14, base + plate, x + 1.14, base + height - plate)
     else:
-        canvas.box("met3", x - 0.14, base + plate, x + 1.14, base + GROUP_MIDDLE + 0.17)
+        canvas.box("met3", x - 0.14, base + plate, x + 1.14, base + UNIT_HEIGHT + MID + 0.17)
+
+
+def switches(canvas, x, strip, units):
+    """The group's XS fingers under its XO fingers on shared gates, drains on M in the middle.
+    Returns the gate contact's x and the XO sources' x."""
+    centre = x + 0.5
+    strips = [centre - FINGER_STEP, centre, centre + FINGER_STEP][:units + 1]
+    diff_left = strips[0] - 0.145
+    diff_right = strips[-1] + 0.145
+    gate_x = diff_left - 0.35
+    for low, high in (N_DIFF, P_DIFF):
+        canvas.box("diff", diff_left, strip + low, diff_right, strip + high)
+
+    # gates
+    for left, right in zip(strips, strips[1:]):
+        middle = (left + right) / 2
+        canvas.box("poly", middle - 0.075, strip + N_DIFF[0] - 0.13, middle + 0.075, strip + P_DIFF[1] + 0.13)
+    canvas.box("poly", gate_x - 0.165, strip + GATE_BAR[0], (strips[-2] + strips[-1]) / 2 + 0.075, strip + GATE_BAR[1])
+    gate_pad(canvas, gate_x, strip + GATE_Y, True)
+    canvas.box("met1", gate_x - 0.16, strip + GATE_Y - 0.13, gate_x + 0.16, strip + GATE_Y + 0.13)
+
+    # sources and the M drain
+    sources = []
+    for x_strip in strips:
+        ends = {}
+        for name, (low, high) in (("n", N_DIFF), ("p", P_DIFF)):
+            bottom, top, count, start = contact_column(canvas, x_strip, strip + low, strip + high)
+            ends[name] = (bottom - 0.08, top + 0.08, start)
+        if x_strip == centre:
+            canvas.box("li", x_strip - 0.085, ends["n"][0], x_strip + 0.085, ends["p"][1])
+            canvas.square("mcon", x_strip, ends["n"][2], 0.17)
+            via1(canvas, x_strip, ends["n"][2])
+            via2(canvas, x_strip, ends["n"][2])
+        else:
+            canvas.box("li", x_strip - 0.085, strip + VSS_TAP[0] + 0.04, x_strip + 0.085, ends["n"][1])
+            canvas.box("li", x_strip - 0.085, ends["p"][0], x_strip + 0.085, ends["p"][1])
+            sources.append(x_strip)
+    return gate_x, sources
+
+
+def rails(canvas, bottom, left, right, vss, vdd, nwell):
+    """Tap and li rails from left to right with their implants and the nwell. Yields each rail's net
+    and the mcon and via1 that start its way to the crossing spine."""
+    canvas.mirror = False
+    for (low, high), kind, implant in ((vss, "VSS", "psdm"), (vdd, "VDD", "nsdm")):
+        canvas.box("tap", left, bottom + low, right, bottom + high)
+        canvas.box(implant, left - 0.125, bottom + low - 0.125, right + 0.125, bottom + high + 0.125)
+        canvas.box("li", left, bottom + low + 0.04, right, bottom + high - 0.04)
+        x = left + 0.15
+        while x < right - 0.1:
+            canvas.square("licon", x, bottom + (low + high) / 2, 0.17)
+            x += 0.5
+        rail_x = CROSSING[kind]
+        rail_y = bottom + (low + high) / 2
+        canvas.square("mcon", rail_x, rail_y, 0.17)
+        via1(canvas, rail_x, rail_y)
+        yield kind, rail_x, rail_y
+    canvas.box("nwell", nwell[0], bottom + nwell[1], nwell[2], bottom + nwell[3])
+
+
+def draw_strip(canvas, strip):
+    """Rails, wells and implants of the bottom row's strip across the slice."""
+    for kind, rail_x, rail_y in rails(canvas, strip, 0.2, WIDTH - 0.2, VSS_TAP, VDD_TAP, (0.0, NWELL[0], WIDTH, NWELL[1])):
+        # Rails are tap and li only. The via stack stands at MID, where its met3 clears the capm.
+        canvas.box("met2", rail_x - 0.07, min(rail_y, strip + MID), rail_x + 0.07, max(rail_y, strip + MID))
+        via2(canvas, rail_x, strip + MID)
+        via3(canvas, rail_x, strip + MID)
+        canvas.box("met3", rail_x - 0.2, strip + MID - 0.31, rail_x + 0.2, strip + MID + 0.31)
+    canvas.box("nsdm", 0.075, strip + VSS_TAP[1] + 0.125, WIDTH - 0.075, strip + N_DIFF[1] + 0.125)
+    canvas.box("psdm", 0.075, strip + P_DIFF[0] - 0.125, WIDTH - 0.075, strip + VDD_TAP[0] - 0.125)
+
+
+def draw_reset(canvas, strip):
+    """XNRR and its image XNRT, two fingers each, gates joined across the axis to the SAE spine."""
+    params = flatten(read_netlist(NETLIST), "sense_slice")["XNRR"][2]
+    fingers = 2
+    finger_width = snap(float(params["w"]) / fingers)
+    high = P_DIFF[0] + finger_width
+    for mirror in (False, True):
+        canvas.mirror = mirror
+        strips = [RESET_LEFT + 0.145 + index * FINGER_STEP for index in range(fingers + 1)]
+        canvas.box("diff", RESET_LEFT, strip + P_DIFF[0], strips[-1] + 0.145, strip + high)
+        for left, right in zip(strips, strips[1:]):
+            middle = (left + right) / 2
+            canvas.box("poly", middle - 0.075, strip + GATE_BAR[0], middle + 0.075, strip + high + 0.13)
+        canvas.box("poly", (strips[0] + strips[1]) / 2 - 0.075, strip + GATE_BAR[0], AXIS, strip + GATE_BAR[1])
+        for index, x_strip in enumerate(strips):
+            bottom, top, count, start = contact_column(canvas, x_strip, strip + P_DIFF[0], strip + high)
+            if index % 2:
+                canvas.box("li", x_strip - 0.085, bottom - 0.08, x_strip + 0.085, strip + VDD_TAP[0] + 0.1)
+            else:
+                canvas.box("li", x_strip - 0.085, bottom - 0.08, x_strip + 0.085, top + 0.08)
+    canvas.mirror = False
+    gate_pad(canvas, AXIS, strip + GATE_Y, True)
+    via1(canvas, AXIS, strip + GATE_Y)
+    via2(canvas, AXIS, strip + GATE_Y)
+    via3(canvas, AXIS, strip + GATE_Y)
+    canvas.box("met3", AXIS - 0.2, strip + GATE_Y - 0.31, AXIS + 0.2, strip + GATE_Y + 0.31)
+    return strips[0], strips[-1]
+
+
+# DEVICE CELL
+# One bit's XS fingers under its XO fingers in the device column, M on the odd strips, VSS and NR
+# on the even ones. Each strip's n and p contacts are joined in li only where they carry M, and the
+# gate contact stands on the poly bar between the diffusions. Levels are from the cell's bottom.
+CELL_VSS = (0.13, 0.54)
+CELL_N = (0.81, 1.23)
+CELL_BAR = (1.365, 1.695)
+CELL_GATE_Y = 1.53
+CELL_P = (1.86, 2.28)  # 0.235 um from the gate contact
+CELL_VDD = (2.55, 2.96)
+CELL_NWELL = (1.57, 3.14)
+
+
+def device_cell(canvas, bottom, fingers, gate_strip, bridged):
+    """Returns the height of its M bar, its NR bar and its gate contact."""
+    strips = cell_strips(fingers)
+    left = strips[0] - 0.145
+    right = strips[-1] + 0.145
+    for low, high in (CELL_N, CELL_P):
+        canvas.box("diff", left, bottom + low, right, bottom + high)
+    canvas.box("nsdm", left - 0.125, bottom + CELL_VSS[1] + 0.125, right + 0.125, bottom + CELL_N[1] + 0.125)
+    canvas.box("psdm", left - 0.125, bottom + CELL_P[0] - 0.125, right + 0.125, bottom + CELL_VDD[0] - 0.125)
+
+    # gates
+    middles = [(one + other) / 2 for one, other in zip(strips, strips[1:])]
+    for middle in middles:
+        canvas.box("poly", middle - 0.075, bottom + CELL_N[0] - 0.13, middle + 0.075, bottom + CELL_P[1] + 0.13)
+    gate_x = strips[gate_strip]
+    canvas.box("poly", min(middles[0] - 0.075, gate_x - 0.165), bottom + CELL_BAR[0],
+               max(middles[-1] + 0.075, gate_x + 0.165), bottom + CELL_BAR[1])
+    gate_y = bottom + CELL_GATE_Y
+    canvas.square("licon", gate_x, gate_y, 0.17)
+    canvas.square("npc", gate_x, gate_y, 0.37)
+    canvas.box("li", gate_x - 0.165, gate_y - 0.085, gate_x + 0.165, gate_y + 0.085)
+    canvas.square("mcon", gate_x, gate_y, 0.17)
+    via1(canvas, gate_x, gate_y)
+
+    # strips
+    m_y = nr_y = None
+    for index, x_strip in enumerate(strips):
+        ends = {}
+        for name, (low, high) in (("n", CELL_N), ("p", CELL_P)):
+            first, last, count, start = contact_column(canvas, x_strip, bottom + low, bottom + high)
+            ends[name] = (first - 0.08, last + 0.08, start)
+        if index % 2:
+            canvas.box("li", x_strip - 0.085, ends["n"][0], x_strip + 0.085, ends["p"][1])
+            canvas.square("mcon", x_strip, ends["n"][2], 0.17)
+            m_y = ends["n"][2]
+        else:
+            canvas.box("li", x_strip - 0.085, bottom + CELL_VSS[0] + 0.04, x_strip + 0.085, ends["n"][1])
+            canvas.box("li", x_strip - 0.085, ends["p"][0], x_strip + 0.085, ends["p"][1])
+            canvas.square("mcon", x_strip, ends["p"][2], 0.17)
+            nr_y = ends["p"][2]
+    canvas.box("met1", strips[1] - 0.16, m_y - 0.13, strips[-2] + 0.16, m_y + 0.13)
+    canvas.box("met1", strips[0] - 0.16, nr_y - 0.13, strips[-1] + 0.16, nr_y + 0.13)
+    if bridged:
+        via1(canvas, strips[M_VIA], m_y)
+        via2(canvas, strips[M_VIA], m_y)
+    via1(canvas, strips[M_LINK], m_y)
+    via1(canvas, strips[NR_STRIP], nr_y)
+    return m_y, nr_y, gate_y
+
+
+def cell_rails(canvas, bottom, fingers):
+    """The cells' rails across the axis, and their via stacks to the crossing spines."""
+    left = cell_strips(fingers)[0] - 0.145
+    nwell = (left - 0.18, CELL_NWELL[0], WIDTH - left + 0.18, CELL_NWELL[1])
+    for kind, rail_x, rail_y in rails(canvas, bottom, left, WIDTH - left, CELL_VSS, CELL_VDD, nwell):
+        via2(canvas, rail_x, rail_y)
+        via3(canvas, rail_x, rail_y)
+        canvas.box("met3", rail_x - 0.31, rail_y - 0.2, rail_x + 0.31, rail_y + 0.2)
 
 
 def draw_field(canvas, field_y):
-    """Both banks, mirrored about the axis. Returns the M lanes and the top of the field."""
+    """Both banks with their switches, mirrored about the axis. Returns the EN lanes, the SAE contact's
+    height and the pads' row."""
     lanes = []
-    plate = UNIT_HEIGHT - 1.14
+    heights = [STRIP_GROUP_HEIGHT] + [GROUP_HEIGHT] * (len(FIELD) - 1)
+    bases = [field_y]
+    for height in heights[:-1]:
+        bases.append(bases[-1] + height + ROW_GAP_FIELD)
+    strip = field_y + UNIT_HEIGHT
+    draw_strip(canvas, strip)
+    reset_sources = draw_reset(canvas, strip)
+    # A bit's cells stack up from its lowest row, the first cell's M bar at that row's middle, in line
+    # with the groups' met3. The bit's other rows reach the stack over its M link, so NR and the EN
+    # lines stop at the stacks.
+    cells = {}
+    for bit in sorted(set(bit for bits in FIELD[1:] for bit in bits)):
+        found = [row for row in range(1, len(FIELD)) if FIELD[row][0] == bit]
+        first = bases[found[0]] + GROUP_MIDDLE - sum(CELL_N) / 2
+        cells[found[0]] = [first + index * CELL_PITCH for index in range(len(found))]
+    for bottoms in cells.values():
+        for bottom in bottoms:
+            cell_rails(canvas, bottom, 2 * len(FIELD[1]))
+
     for mirror, side in ((False, "XBR"), (True, "XBT")):
         canvas.mirror = mirror
         groups = {bit: 0 for bit in BITS}
-        tops = {}
         stripes = {}
-        for row, bits in enumerate(FIELD):
-            base = field_y + row * GROUP_PITCH
-            for column, bit in enumerate(bits):
-                if bit is None:
-                    continue
+        ends = {}  # bit -> (M via, NR via, gate) heights per row
+
+        # bottom row, switches in the strip
+        bits = FIELD[0]
+        gates = {}
+        sources = []
+        for column, bit in enumerate(bits):
+            x = COLUMN_LEFT + column * COLUMN_PITCH
+            units = 1 if bit == 0 else 2
+            group(canvas, x, field_y, STRIP_GROUP_HEIGHT, units)
+            gate_x, found = switches(canvas, x, strip, units)
+            gates.setdefault(bit, []).append(gate_x)
+            sources += found
+            groups[bit] += units
+            for level in [0.5, STRIP_GROUP_HEIGHT - 0.5][:units]:
+                stripes.setdefault(field_y + level, []).append(x + 0.5)
+            if column + 1 < len(bits) and bits[column + 1] == bit:
+                canvas.box("met3", x + 1.14, strip + MID - 0.17, x + COLUMN_PITCH - 0.14, strip + MID + 0.17)
+        for bit, xs in gates.items():
+            reach = xs + [EN_X[bit]]
+            canvas.box("met1", min(reach) - 0.16, strip + GATE_Y - 0.13, max(reach) + 0.16, strip + GATE_Y + 0.13)
+            via1(canvas, EN_X[bit], strip + GATE_Y)
+        nr_left = min(sources)
+        canvas.box("met1", nr_left - 0.16, strip + NR_Y - 0.13, reset_sources[1] + 0.16, strip + NR_Y + 0.13)
+        for x in sources + list(reset_sources):
+            canvas.box("li", x - 0.085, strip + P_DIFF[0] + 0.2, x + 0.085, strip + NR_Y + 0.165)
+            canvas.square("mcon", x, strip + NR_Y, 0.17)
+        nr_ys = [strip + NR_Y]
+
+        # rows of one bit, switches in the device column
+        for row in range(1, len(FIELD)):
+            base = bases[row]
+            bit = FIELD[row][0]
+            assert set(FIELD[row]) == {bit}, FIELD[row]
+            for column in range(len(FIELD[row])):
                 x = COLUMN_LEFT + column * COLUMN_PITCH
-                units = 1 if bit == 0 else 2
-                group(canvas, x, base, units)
-                groups[bit] += units
-                for level in [0.5, GROUP_HEIGHT - 0.5][:units]:
+                group(canvas, x, base, GROUP_HEIGHT, 2)
+                groups[bit] += 2
+                for level in (0.5, GROUP_HEIGHT - 0.5):
                     stripes.setdefault(base + level, []).append(x + 0.5)
-                if column + 1 < len(bits) and bits[column + 1] == bit:
+                if column + 1 < len(FIELD[row]):
+                    plate = UNIT_HEIGHT - 1.14
                     if x + 1.0 < X_SPINE < x + COLUMN_PITCH:
                         # Under the X spine the run is joined in met2, as a met3 bridge there adds 0.5 fF of M to X.
                         y = base + GROUP_MIDDLE
@@ -494,31 +749,47 @@ def draw_field(canvas, field_y):
                         canvas.box("met2", x + 0.83, y - 0.185, x + COLUMN_PITCH + 0.17, y + 0.185)
                     else:
                         canvas.box("met3", x + 1.14, base + plate, x + COLUMN_PITCH - 0.14, base + GROUP_HEIGHT - plate)
-
-            # one via2 a run, on the line's column
-            for bit in set(bits) - {None}:
-                column, slot = LINES[bit]
-                assert bits[column] == bit, (row, bit)
-                x = COLUMN_LEFT + column * COLUMN_PITCH
-                via_x = x + VIA_X[slot]
-                via_y = base + GROUP_MIDDLE
-                via2(canvas, via_x, via_y)
-                line_x = x + LINE_X[slot]
-                canvas.box("met2", min(via_x - 0.14, line_x - 0.07), via_y - 0.185,
-                           max(via_x + 0.14, line_x + 0.07), via_y + 0.185)
-                tops[bit] = via_y + 0.185
+            fingers = len(FIELD[row]) * 2
+            last = COLUMN_LEFT + (len(FIELD[row]) - 1) * COLUMN_PITCH
+            middle = base + GROUP_MIDDLE
+            if row in cells:
+                for index, bottom in enumerate(cells[row]):
+                    m_y, nr_y, gate_y = device_cell(canvas, bottom, fingers, CELL_GATE[bit], not index)
+                    ends.setdefault(bit, []).append((m_y, nr_y, gate_y))
+                    nr_ys.append(nr_y)
+                reach = cell_strips(fingers)[M_VIA]
+            else:
+                reach = cell_strips(fingers)[M_LINK]
+                via2(canvas, reach, middle)
+                ends.setdefault(bit, []).append((middle, None, None))
+            canvas.box("met3", last + 1.14, middle - 0.17, reach + 0.2, middle + 0.17)
         assert all(groups[bit] == 2 ** bit for bit in BITS), groups
-        for bit, (column, slot) in LINES.items():
-            line_x = COLUMN_LEFT + column * COLUMN_PITCH + LINE_X[slot]
-            canvas.box("met2", line_x - 0.07, field_y - 0.6, line_x + 0.07, tops[bit])
-            lanes.append(("%s%d_M" % (side, bit), canvas.real_x(line_x), field_y - 0.6))
+
+        # vertical lines
+        for bit in BITS:
+            if bit in EN_X:
+                x = EN_X[bit]
+                top = strip + GATE_Y
+            else:
+                x = cell_strips(8)[CELL_GATE[bit]]
+                top = max(gate for m_y, nr_y, gate in ends[bit] if gate)
+                m_ys = [m_y for m_y, nr_y, gate in ends[bit]]
+                link_x = cell_strips(8)[M_LINK]
+                canvas.box("met2", link_x - 0.07, min(m_ys), link_x + 0.07, max(m_ys))
+            canvas.box("met2", x - 0.07, field_y - 0.6, x + 0.07, top)
+            lanes.append((ENABLES["%s%d" % (side, bit)], canvas.real_x(x), field_y - 0.6))
+        nr_x = cell_strips(8)[NR_STRIP]
+        via1(canvas, nr_x, strip + NR_Y)
+        canvas.box("met2", nr_x - 0.07, nr_ys[0], nr_x + 0.07, nr_ys[-1])
+
+        # X stripes to the spine
         for level, centres in stripes.items():
             left = min(centres + [X_SPINE])
             right = max(centres + [X_SPINE])
             canvas.box("met4", left - 0.165, level - 0.165, right + 0.165, level + 0.165)
         canvas.box("met4", X_SPINE - 0.15, min(stripes) - 0.165, X_SPINE + 0.15, max(stripes) + 0.165)
     canvas.mirror = False
-    return lanes, field_y + (len(FIELD) - 1) * GROUP_PITCH + GROUP_HEIGHT
+    return lanes, strip + GATE_Y, bases[-1] + heights[-1] + ROW_GAP_FIELD
 
 
 # PLACEMENT
@@ -535,18 +806,12 @@ GAP = "gap"  # an empty place, so that a device lines up with its partner in the
 
 # Each band is a row, a shared channel and a row drawn upside down, whose pins face the channel.
 # Entries are a device, or a device with the fingers drawn on each side and, for a split tail, their width.
-# Drivers at the bottom, so the switches of bits 0 and 1 sit next to the field.
+# The drivers stand below the field, the switches in the field itself.
 BELOW = [
     (("drivers_n", "n", False, ["XD0N1", "XD0N2", "XD1N1", "XD1N2", "XD2N1", "XD2N2", "XD3N1", "XD3N2",
                                 "XD4N1", "XD4N2", "XD5N1", "XD5N2"]),
      ("drivers_p", "p", False, ["XD0P1", "XD0P2", "XD1P1", "XD1P2", "XD2P1", "XD2P2", "XD3P1", "XD3P2",
                                 "XD4P1", "XD4P2", "XD5P1", "XD5P2"])),
-    (("switch_n4", "n", True, [("XBR5_XS", 16), "XBR3_XS"]),
-     ("switch_p4", "p", True, [("XBR5_XO", 16), "XBR3_XO"])),
-    (("switch_n3", "n", True, ["XBR4_XS", "XBR2_XS"]),
-     ("switch_p3", "p", True, ["XBR4_XO", "XBR2_XO", "XNRR"])),
-    (("switch_n5", "n", True, [("XBR5_XS", 16), "XBR1_XS", "XBR0_XS"]),
-     ("switch_p5", "p", True, [("XBR5_XO", 16), "XBR1_XO", "XBR0_XO"])),
 ]
 
 ABOVE = [
@@ -719,7 +984,7 @@ def band_nets(devices, band):
 def local_nets(devices, bands, band):
     """Nets met only in this band's channel, which need no spine."""
     elsewhere = set(FIXED) | set(CROSSING)
-    elsewhere |= {"%s%d_M" % (side, bit) for side in ("XBR", "XBT") for bit in BITS}
+    elsewhere |= set(ENABLES.values())
     for other in bands:
         if other is not band:
             elsewhere |= band_nets(devices, other)
@@ -1101,7 +1366,8 @@ def build():
     lane_count = track_rows(settle(channel_order([], stub), [], stub), [], stub, (), known)[1]
     # The last lane track keeps 1.2 um of met3 space to the first row's bottom plates.
     field_y = snap(y + 0.35 + lane_count * TRACK + 0.85)
-    lanes, field_top = draw_field(canvas, field_y)
+    lanes, reset_gate, pad_y = draw_field(canvas, field_y)
+    field_top = pad_y + max(float(devices[name][2]["w"]) for name in ("XCPAD", "XCTH"))
     wiring.channel("lanes", y, lanes=lanes)
 
     # input pair and resets
@@ -1115,8 +1381,7 @@ def build():
     head += rails
     head += draw_output_latch(canvas, wiring, devices, top, risers)
 
-    # pads in the top row's outer columns, bottom plates down to the first rail
-    pad_y = field_y + PAD_ROW * GROUP_PITCH
+    # pads above the top row's outer columns, bottom plates to the head's first rail
     pads = {}
     for mirror, size in ((False, float(devices["XCPAD"][2]["w"])), (True, float(devices["XCTH"][2]["w"]))):
         canvas.mirror = mirror
@@ -1138,6 +1403,7 @@ def build():
         net, rail_y = row.rail
         low, high = spans.get(net, (rail_y, rail_y))
         spans[net] = (min(low, rail_y), max(high, rail_y))
+    spans["SAE"] = (min(spans["SAE"][0], reset_gate), spans["SAE"][1])
     crossing = {net for net, (low, high) in spans.items() if low < field_y < high}
     assert crossing <= set(CROSSING), crossing
     stripe_low = field_y + 0.5 - 0.165

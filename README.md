@@ -68,19 +68,19 @@ The attempts that brought it from 4.26 mW are recorded in doc/failures.md under 
 
 ## Drawn sense slice
 
-layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,899 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.74 ns at tt and 0.54 ns at ff_hot, and 1.15 ns at ss_cold against the project's 1 ns row.
+layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,990 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.73 ns at tt and 0.54 ns at ff_hot, and 1.12 ns at ss_cold against the project's 1 ns row.
 
-The switches stand below the trim field, so each bit's M net reaches its units over a met2 line up the field, and the lines of bits 4 and 5 run in the middle of the gap beside their column, clear of the plates. The extracted slice meets the trim step but not the span. With its layout key in a scratch copy of signoff/ridge_sense.toml the trim bench gives:
+Every group of trim units has its switches beside its M plates. The bottom row of the field holds bits 0 to 2, whose fingers stand in a strip across the slice between each group's two units. Every other row holds one bit, whose fingers stand in a cell in a device column between the row's inner column and the axis, so a row's M net is its plates, the met3 between them and a few um to the cell. The extracted slice meets the trim step at every corner, but the span only at tt and ss_cold. With its layout key in a scratch copy of signoff/ridge_sense.toml the trim bench gives:
 
 | Corner | Span (mV, at least 60) | Largest step (mV, at most 4) |
 |---|---|---|
-| tt | 54.7 | 3.63 |
-| ff_hot | 50.0 | 3.51 |
-| ss_cold | 55.0 | 3.17 |
-| sf_cold | 44.1 | 3.01 |
-| fs_hot | 45.4 | 2.84 |
+| tt | 61.6 | 2.76 |
+| ff_hot | 56.1 | 2.36 |
+| ss_cold | 61.2 | 2.56 |
+| sf_cold | 49.3 | 2.22 |
+| fs_hot | 50.4 | 2.08 |
 
-A decision at tt draws 623 and 620 fJ instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (up to 34 fF on bit 5's M net and 18 fF on NRR), and that wiring takes most of the span. XR and XT each carry about 36 fF, which the schematic's node budget lacks and which slows the decision. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
+A decision at tt draws 624 fJ reading either value instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (22 fF on bit 5's M net and 18 fF on NRR), and that wiring still takes much of the span. XR and XT each carry about 38 fF, which the schematic's node budget lacks and which slows the decision. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 

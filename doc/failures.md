@@ -60,8 +60,32 @@ The trim and read figures below come from a scratch copy of signoff/ridge_sense.
 
   The decision at ss_cold fell from 1.24 to 1.15 ns (0.74 at tt, 0.54 at ff_hot), and a decision at tt draws 623 and 620 fJ. DRC and LVS are clean and the open trim unit is still caught.
 - **Attempt 2, bit 3's line mid-gap.** Bit 3's line moved to the gap between columns 2 and 3 as well. It then ran beside bit 1's line, and bit 3's M net grew from 13.0 to 13.4 fF and bit 1's from 4.9 to 5.2 fF (extraction only). Not kept.
+- **Attempt 3, switches beside their groups (kept).** We took the switches out of the bands below the field. The bottom row now holds bits 0 to 2, and a strip across the slice between each group's two units holds that group's XS and XO fingers on shared gates. Every other row holds one bit, whose 8 XS and 8 XO fingers stand in one cell in a device column between the row's inner column and the axis, fed by the met3 between the row's plates. A bit's cells stack up from its lowest row, and its other rows reach the stack over one met2 link. The field lost its fifth column and gained a row, the pads moved above the top row, and the X spines moved to the gap between the second and third columns. XNRR and XNRT stand at the axis in the bottom strip, under the SAE spine. Nothing but met3 and met4 lies under a MIM, and the slice grew from 4,899 to 4,990 um2 (178.2 um tall). Extracted capacitance in fF, XBR side (the XBT side is within 1 fF):
 
-Still open: the span misses 60 mV by 5 to 16 mV. Bit 5's M net has 112 um of met2 up the field, and 55 um of met1, 16 um of li and 24 um of met4 in the switch rows, so moving the switch bands between two halves of the field would cut only part of it. Closing the span needs less wiring on the floating M nets than this floor plan gives, or a change to how the off units float.
+  | Net | Before | After |
+  |---|---|---|
+  | XBR0_M | 4.42 | 1.11 |
+  | XBR1_M | 4.90 | 1.78 |
+  | XBR2_M | 7.94 | 2.77 |
+  | XBR3_M | 13.00 | 4.55 |
+  | XBR4_M | 18.38 | 10.66 |
+  | XBR5_M | 34.36 | 21.91 |
+  | NRR | 17.84 | 18.28 |
+  | XR | 35.79 | 38.36 |
+
+  | Corner | Span (mV) | Largest step (mV) |
+  |---|---|---|
+  | tt | 61.6, was 54.7 | 2.76 (7 to 8) |
+  | ff_hot | 56.1, was 50.0 | 2.36 (7 to 8) |
+  | ss_cold | 61.2, was 55.0 | 2.56 (7 to 8) |
+  | sf_cold | 49.3, was 44.1 | 2.22 (7 to 8) |
+  | fs_hot | 50.4, was 45.4 | 2.08 (7 to 8) |
+
+  The decision at ss_cold fell from 1.15 to 1.12 ns (0.73 at tt, 0.54 at ff_hot), and a decision at tt draws 624 fJ reading either value (623 and 620 before). DRC and LVS are clean and the open trim unit is still caught.
+- **What the new floor plan taught.** A first version put a strip in every row, with a finger pair under each group. It cut the M nets from 83 to 58 fF a side, but NR grew from 18 to 30 fF, with 74 um of met1 across the rows, a met2 line up the field and two source strips of its own in every group. The span fell to 45.3 mV at ff_hot. In the device column, NR beside the EN line of bit 5 gave 1.2 mV less span at ff_hot and sf_cold than beside the shorter line of bit 4, and NR moved in beside the M links gave 1.6 to 2.0 mV less. NR in met4 coupled 9.6 fF to the VDD spine, and in met3 it grew to 24 fF. Stopping NR and the EN lines at the cell stacks instead of running them to the top row took 4.3 fF off NR and added 0.4 to 0.9 mV.
+- **What is left.** We removed the extracted capacitance of the M nets and NRR/NRT from the netlist of the layout before the cell stacks, where code 32 to 63 moved the trip by 55.3 mV at ff_hot. Without it, the same step was 66.3 mV (the search at code 0 left its window). The rest of the gap to the schematic lies in the junctions, the drawn devices and XR and XT.
+
+Still open: the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. Even with no capacitance on the M nets and NR, the step from code 32 to 63 was 66.3 mV at ff_hot, and sf_cold runs about 12% below ff_hot, so shorter wiring alone is unlikely to reach 60 mV there. Closing the span needs a change to how the off units float.
 
 ## Integration
 
