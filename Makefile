@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The five macro runs hold about 4 GB each, so eight jobs still fit a 24 GB machine.
 JOBS ?= 8
 
-.PHONY: all rtl array layout check-generated cal cal-flow tt test plots clean
+.PHONY: all rtl array layout extracted check-generated cal cal-flow tt test plots clean
 
 all: rtl array layout
 
@@ -50,6 +50,13 @@ layout: build/layout/sense_slice.gds
 
 build/layout/sense_slice.gds: layout/sense_slice.py cells/sense_slice.spice
 	$(LAYOUT_PYTHON) layout/sense_slice.py
+
+# The drawn slice with its parallel fingers merged, for runs of the macro on the drawn slice.
+extracted: build/extracted/sense_slice_merged.spice
+
+build/extracted/sense_slice_merged.spice: build/layout/sense_slice.gds layout/merge_fingers.py
+	signoff extract signoff/sense_slice.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/sense_slice.spice $@
 
 # RUNS
 tt: all

@@ -80,7 +80,9 @@ Every group of trim units has its switches beside its M plates. The bottom row o
 | sf_cold | 49.3 | 2.22 |
 | fs_hot | 50.4 | 2.08 |
 
-A decision at tt draws 624 fJ reading either value instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (22 fF on bit 5's M net and 18 fF on NRR), and that wiring still takes much of the span. XR and XT each carry about 38 fF, which the schematic's node budget lacks and which slows the decision. The project's configuration therefore still judges read access on the schematic, and the item is open in signoff/pending.
+A decision at tt draws 624 fJ reading either value instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (22 fF on bit 5's M net and 18 fF on NRR), and that wiring still takes much of the span. XR and XT each carry about 38 fF, which the schematic's node budget lacks and which slows the decision.
+
+The steps now leave room for a stronger trim. With a 2.5 um input pair instead of 3.5 um the drawn slice gives a span of 60.2 to 75.9 mV and steps of at most 3.27 mV at the five corners, but the schematic's step then reaches 6.65 mV at ss_cold. `make extracted` writes the extracted slice with its parallel fingers merged (layout/merge_fingers.py), so that the macro can run on 16 drawn slices. At tt it then reads every bit right, with a read access of 1.69 ns, but draws 3.69 mW against the 3.0 mW limit: SAE carries 38.7 fF of wiring in each slice and the SAE chain takes 1.03 mW instead of 0.62. The project's configuration therefore still judges the schematic, and the item is open in signoff/pending. doc/failures.md ("Drawn sense slice") has the runs.
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 
@@ -153,7 +155,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
 | ridge_sense/ | Measurement code: SNM, write margin, trip-point searches |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
-| layout/ | The drawn sense slice (klayout.db) and its PNG script |
+| layout/ | The drawn sense slice (klayout.db), its PNG script and the finger merge of its extraction |
 | signoff/ | The configurations, the locked limits, the pending list and the corner crossings |
 | doc/ | The datasheet and its plot script, the design review table, the design failures, the corner crossings and the plots |
 

@@ -84,8 +84,19 @@ The trim and read figures below come from a scratch copy of signoff/ridge_sense.
   The decision at ss_cold fell from 1.15 to 1.12 ns (0.73 at tt, 0.54 at ff_hot), and a decision at tt draws 624 fJ reading either value (623 and 620 before). DRC and LVS are clean and the open trim unit is still caught.
 - **What the new floor plan taught.** A first version put a strip in every row, with a finger pair under each group. It cut the M nets from 83 to 58 fF a side, but NR grew from 18 to 30 fF, with 74 um of met1 across the rows, a met2 line up the field and two source strips of its own in every group. The span fell to 45.3 mV at ff_hot. In the device column, NR beside the EN line of bit 5 gave 1.2 mV less span at ff_hot and sf_cold than beside the shorter line of bit 4, and NR moved in beside the M links gave 1.6 to 2.0 mV less. NR in met4 coupled 9.6 fF to the VDD spine, and in met3 it grew to 24 fF. Stopping NR and the EN lines at the cell stacks instead of running them to the top row took 4.3 fF off NR and added 0.4 to 0.9 mV.
 - **What is left.** We removed the extracted capacitance of the M nets and NRR/NRT from the netlist of the layout before the cell stacks, where code 32 to 63 moved the trip by 55.3 mV at ff_hot. Without it, the same step was 66.3 mV (the search at code 0 left its window). The rest of the gap to the schematic lies in the junctions, the drawn devices and XR and XT.
+- **Trim strength on the drawn slice.** Attempt 3 leaves the largest step far under 4 mV, so a stronger trim can buy span. A smaller input pair raises its overdrive and with it the trip shift for a given imbalance. With the drawn slice of attempt 3 (trim bench, scratch configuration as above, Magic's netlist for the 3.5 um pair and the finger-merged one below for the others):
 
-Still open: the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. Even with no capacitance on the M nets and NR, the step from code 32 to 63 was 66.3 mV at ff_hot, and sf_cold runs about 12% below ff_hot, so shorter wiring alone is unlikely to reach 60 mV there. Closing the span needs a change to how the off units float.
+  | Pair | Netlist | tt | ff_hot | ss_cold | sf_cold | fs_hot |
+  |---|---|---|---|---|---|---|
+  | 2 x 1.75 um | drawn | 61.6 / 2.76 | 56.1 / 2.36 | 61.2 / 2.56 | 49.3 / 2.22 | 50.4 / 2.08 |
+  | 2 x 1.5 um | drawn | | 62.1 / 2.80 | | 54.7 / 3.03 | |
+  | 2 x 1.25 um | drawn | 75.9 / 3.13 | 69.6 / 3.27 | 74.3 / 2.88 | 61.6 / 2.87 | 60.2 / 2.83 |
+  | 2 x 1.25 um | schematic | 119.1 / 4.32 | 114.3 / 3.89 | 118.3 / 6.65 | 93.4 / 2.97 | 100.6 / 3.50 |
+
+  Span / largest step in mV. The 2.5 um pair meets both rows at every corner on the drawn slice, by 0.2 mV at fs_hot, but the schematic then misses the step at tt and ss_cold, and signoff/ridge_sense.toml still judges the schematic. The pair stays at 3.5 um until the configuration judges the drawn slice.
+- **The drawn slice in the macro.** `make extracted` merges the parallel fingers of Magic's netlist into devices with m (342 fingers into 83 devices), so the macro with 16 drawn slices carries about as many transistors as with the schematic. The trim bench gave the same trips on the merged netlist as on Magic's, within 10 uV at ff_hot. With the slice of attempt 3 as the macro's sense slice (scratch configuration with the layout key and this netlist as the extracted one, `signoff sim ... macro --corner tt`), the function held, but read access at tt rose from 1.21 to 1.69 ns and the power from 2.94 to 3.69 mW: the sense slices took 2.03 mW instead of 1.69, and the SAE chain 1.03 mW instead of 0.62. The slice before attempt 3 gave 3.69 mW as well. SAE carries 38.7 fF of wiring in each drawn slice, 33 fF of it to the VDD and VSS spines beside it across the field, and the chain drives it in all 16. XR and XT carry 38 to 39 fF each, which the schematic's nodes lack. The run took 32 to 35 min instead of 26.7.
+
+Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. A 2.5 um pair closes the span on the drawn slice, but only once the configuration judges the drawn slice, and that waits on the drawn slice's power in the macro, which is over the 3.0 mW limit.
 
 ## Integration
 
@@ -111,6 +122,7 @@ Still open: the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff
 ## Simulation time
 
 - **Device bypass broke latch decisions.** With ngspice's bypass option in every simulation, a slice bench ran about a fifth faster and its trip points moved by about 0.1 mV at tt (trim and offset at tt, nominal sample). In the clean-clone CI run of 10dcc39, though, latches stopped resolving in some runs at sf_cold: an offset search ended 1.26 V wide, a read of 0 took 5.3 ns to decide and gave -149 mV of margin, and the model's code 32 search did not converge. Bypass keeps a transistor's last evaluation while its voltages move less than the tolerances, and a latch that starts near balance moves slowly at first. The same runs without bypass gave 1.91 mV trimmed and 96.7 mV of read-0 margin at worst over five samples at sf_cold (`signoff sim signoff/ridge_sense.toml read offset --corner sf_cold --samples 5`). Not kept.
+- **Integration options for the macro.** The macro deck at tt was run four times side by side, each with one change to its `.option` line (`signoff sim` on scratch copies of the deck). Against 26.7 min for the deck as it is, trtol=14 took 26.4 min and gave the same figures, vntol=1e-5 with abstol=1e-10 took 25.6 min, and Gear integration took 35.7 min and moved the power from 2.941 to 2.924 mW. None saves enough to matter, so the options stay as they are.
 
 ## Read-path model
 
