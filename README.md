@@ -82,7 +82,7 @@ Every group of trim units has its switches beside its M plates. The bottom row o
 
 A decision at tt draws 624 fJ reading either value instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (22 fF on bit 5's M net and 18 fF on NRR), and that wiring still takes much of the span. XR and XT each carry about 38 fF, which the schematic's node budget lacks and which slows the decision.
 
-The steps now leave room for a stronger trim. With a 2.5 um input pair instead of 3.5 um the drawn slice gives a span of 60.2 to 75.9 mV and steps of at most 3.27 mV at the five corners, but the schematic's step then reaches 6.65 mV at ss_cold. `make extracted` writes the extracted slice with its parallel fingers merged (layout/merge_fingers.py), so that the macro can run on 16 drawn slices. At tt it then reads every bit right, with a read access of 1.69 ns, but draws 3.69 mW against the 3.0 mW limit: SAE carries 38.7 fF of wiring in each slice and the SAE chain takes 1.03 mW instead of 0.62. The project's configuration therefore still judges the schematic, and the item is open in signoff/pending. doc/failures.md ("Drawn sense slice") has the runs.
+The steps now leave room for a stronger trim. With a 2.5 um input pair instead of 3.5 um the drawn slice gives a span of 60.2 to 75.9 mV and steps of at most 3.27 mV at the five corners, but the schematic's step then reaches 6.65 mV at ss_cold. `make extracted` writes the extracted slice with its parallel fingers merged (layout/merge_fingers.py), so that the macro can run on 16 drawn slices. At tt it then reads every bit right, with a read access of 1.69 ns, but draws 3.69 mW against the 3.0 mW limit. SAE carries 38.7 fF of wiring in each slice and the SAE chain takes 1.03 mW instead of 0.62, yet with SAE's and the integrating nodes' couplings to the rails taken out of the netlist the macro still draws 3.47 mW, so the trim units' floating nets and the drawn devices hold most of the excess. The project's configuration therefore still judges the schematic, and the item is open in signoff/pending. doc/failures.md ("Drawn sense slice") has the runs.
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 
@@ -189,7 +189,7 @@ The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shor
 
 ## CI run time
 
-The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute. A second clean-clone run, of commit 2686f30, gave identical figures in 48.0 minutes and 340 CPU minutes (spec 40.1, faults 6.5), so the length moves by several minutes with the machine's load alone.
+The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute. A second clean-clone run, of commit 2686f30, gave identical figures in 48.0 minutes and 340 CPU minutes (spec 40.1, faults 6.5), so the length moves by several minutes with the machine's load alone. The clean-clone run of ff02a0d, with the redrawn slice, gave the same spec figures again in 50.4 minutes and 356 CPU minutes (spec 42.0, faults 7.0).
 
 The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. At tt it takes 11,157 time points (2,556 of them rejected) and 48,590 Newton iterations, about 19 ms each in device evaluation and 3 ms in KLU, 21.8 minutes of one core on its own (`rusage` appended to the macro deck of an earlier CI run). Five of them beside the other benches took 31 to 35 minutes each in the run above, the cold corners longest. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
 
@@ -199,3 +199,4 @@ What has been cut so far:
 - The trim bench counts the first cycle at each code as a bound of its bracket, which takes it from 102 to 87 cycles at tt with trip points within 0.2 mV of before.
 - The offset bench stops the untrimmed search, which is only reported, at 0.8 mV and starts the trimmed one 3 mV out, 31 to 33 cycles a sample instead of 34.
 - ngspice's device bypass took a fifth off a slice bench but stopped latches from resolving at sf_cold, so it is not used (doc/failures.md, Simulation time).
+- Looser Newton tolerances took 4% off the macro at tt, a larger trtol nothing, and Gear integration made it a third slower, so the macro's options stay as they are (doc/failures.md, Simulation time).

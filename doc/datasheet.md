@@ -60,7 +60,7 @@ Every figure below is from the clean-clone CI run of commit fb24611 (`bash .ci/r
 | Hold slack of ridge_cal | at least 0 ns | 0.149 ns | ff_n40C_1v95 | routed logic |
 | Slice decision time, SAE to Q with 20 mV at the input (project row) | at most 1.0 ns | 1.12 ns (missed) | ss_cold | extracted slice |
 
-The slice's decision time comes from `signoff run signoff/sense_slice.toml` on the drawn slice of commit ff32193, extracted with C-only parasitics. Every other transistor figure comes from the schematics, because the extracted slice does not yet hold the trim span or the power limit (see the known limits).
+The slice's decision time comes from `signoff run signoff/sense_slice.toml` in the clean-clone CI run of ff02a0d, on the drawn slice extracted with C-only parasitics. Every other transistor figure comes from the schematics, because the extracted slice does not yet hold the trim span or the power limit (see the known limits).
 
 ## Power
 
@@ -90,7 +90,7 @@ SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VRE
 ## Known limits
 
 - Power at tt is within the specification's 3.0 mW but short of the 10% margin aimed for (2.7 mW). The sense slices take 1.69 mW of it.
-- The drawn slice does not yet stand in for the schematic. Extracted, the trim span is 49.3 to 61.6 mV against 60 mV, because the wiring of the floating trim-unit plates and of the integrating nodes adds capacitance that the schematic lacks, and its decision takes 1.12 ns at ss_cold against the project's 1.0 ns. A 2.5 um input pair would bring the drawn slice's span to 60.2 mV or more, but with 16 drawn slices the macro draws 3.69 mW at tt, over the 3.0 mW limit, mostly in the SAE line's wiring and the integrating nodes. Read access is therefore judged on the schematic slice with the floor plan's wire loads.
+- The drawn slice does not yet stand in for the schematic. Extracted, the trim span is 49.3 to 61.6 mV against 60 mV, because the wiring of the floating trim-unit plates and of the integrating nodes adds capacitance that the schematic lacks, and its decision takes 1.12 ns at ss_cold against the project's 1.0 ns. A 2.5 um input pair would bring the drawn slice's span to 60.2 mV or more, but with 16 drawn slices the macro draws 3.69 mW at tt, over the 3.0 mW limit, in wiring that swings with every decision. Read access is therefore judged on the schematic slice with the floor plan's wire loads.
 - At the MIM corners crossed with the transistor corners (run outside CI), the trim step reaches 5.37 mV at ff_hot with high-value capacitors and the span falls to 54.0 mV at ss_cold with low-value capacitors.
 - The standby current misses its stretch limit (35.1 uA at ff_hot). The sense slices leak 24.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
 - After CAL_DONE, ridge_cal's one flip-flop on the free-running clock and its clock gate draw 12.5 uW at ss_100C_1v60 (report_power on the routed design of the third flow attempt, whose clocking of these two cells the final design keeps), above the plan's 0.01 mW for the calibrated logic.

@@ -95,8 +95,9 @@ The trim and read figures below come from a scratch copy of signoff/ridge_sense.
 
   Span / largest step in mV. The 2.5 um pair meets both rows at every corner on the drawn slice, by 0.2 mV at fs_hot, but the schematic then misses the step at tt and ss_cold, and signoff/ridge_sense.toml still judges the schematic. The pair stays at 3.5 um until the configuration judges the drawn slice.
 - **The drawn slice in the macro.** `make extracted` merges the parallel fingers of Magic's netlist into devices with m (342 fingers into 83 devices), so the macro with 16 drawn slices carries about as many transistors as with the schematic. The trim bench gave the same trips on the merged netlist as on Magic's, within 10 uV at ff_hot. With the slice of attempt 3 as the macro's sense slice (scratch configuration with the layout key and this netlist as the extracted one, `signoff sim ... macro --corner tt`), the function held, but read access at tt rose from 1.21 to 1.69 ns and the power from 2.94 to 3.69 mW: the sense slices took 2.03 mW instead of 1.69, and the SAE chain 1.03 mW instead of 0.62. The slice before attempt 3 gave 3.69 mW as well. SAE carries 38.7 fF of wiring in each drawn slice, 33 fF of it to the VDD and VSS spines beside it across the field, and the chain drives it in all 16. XR and XT carry 38 to 39 fF each, which the schematic's nodes lack. The run took 32 to 35 min instead of 26.7.
+- **Which wiring costs the drawn slice's power.** We removed groups of capacitances from the merged netlist of attempt 3 and ran the macro at tt again, as what-ifs and not as layouts. Without SAE's 33 fF to the VDD and VSS spines the SAE chain took 0.73 mW instead of 1.03, but the sense slices took 2.25 mW instead of 2.03, because that coupling had been returning charge to the slices' supply, so the total fell only from 3.69 to 3.62 mW, and read access at tt to 1.46 ns. Without XR's and XT's 21 fF to the rails as well, the total was 3.47 mW. Keeping SAE off the field and shortening the X spines would therefore not bring the drawn slice under 3.0 mW on their own. The rest lies in the trim units' floating nets and middle plates and the drawn devices, which swing with the integrating nodes every decision.
 
-Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. A 2.5 um pair closes the span on the drawn slice, but only once the configuration judges the drawn slice, and that waits on the drawn slice's power in the macro, which is over the 3.0 mW limit.
+Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. A 2.5 um pair closes the span on the drawn slice, but only once the configuration judges the drawn slice, and that waits on the drawn slice's power in the macro, which is over the 3.0 mW limit by more than its SAE and X wiring account for.
 
 ## Integration
 
