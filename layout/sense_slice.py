@@ -397,20 +397,21 @@ def mim(canvas, x, y, size, contacts=1):
 # A unit climbs from XCA on X: each MIM's bottom plate reaches past its capm to a via3 whose met4
 # is the next MIM's top plate, and its last MIM sits on M. Unrelated met3 keeps 1.34 um from any
 # capm, which sets the column pitch and the step from one MIM to the next.
-def unit_chain(path):
+def unit_chain(subckts):
     """MIMs in series in one trim unit."""
-    items = read_netlist(path)["sense_trim_1"]["items"]
+    items = subckts["sense_trim_1"]["items"]
     return sum(1 for name, nodes, model, params in items if model.startswith("sky130_fd_pr__cap_mim"))
 
 
-def trim_enables(path):
+def trim_enables(subckts):
     """The gate net of each trim bank instance."""
-    items = read_netlist(path)["sense_slice"]["items"]
+    items = subckts["sense_slice"]["items"]
     return {name: nodes[1] for name, nodes, model, params in items if model.startswith("sense_trim")}
 
 
-CHAIN = unit_chain(NETLIST)
-ENABLES = trim_enables(NETLIST)
+SUBCKTS = read_netlist(NETLIST)
+CHAIN = unit_chain(SUBCKTS)
+ENABLES = trim_enables(SUBCKTS)
 MIM_STEP = 2.76
 UNIT_HEIGHT = (CHAIN - 1) * MIM_STEP + 1.0
 COLUMN_PITCH = 2.5
@@ -464,6 +465,7 @@ M_VIA = 1  # next to the inner column, so the met3 from its band stays short
 M_LINK = 7
 NR_STRIP = 0
 CELL_PITCH = 3.3
+CELL_FINGERS = 2 * len(FIELD[1])  # two a group in every single-bit row
 X_SPINE = 7.75
 RESET_LEFT = 12.4
 
@@ -572,7 +574,7 @@ def draw_strip(canvas, strip):
 
 def draw_reset(canvas, strip):
     """XNRR and its image XNRT, two fingers each, gates joined across the axis to the SAE spine."""
-    params = flatten(read_netlist(NETLIST), "sense_slice")["XNRR"][2]
+    params = flatten(SUBCKTS, "sense_slice")["XNRR"][2]
     fingers = 2
     finger_width = snap(float(params["w"]) / fingers)
     high = P_DIFF[0] + finger_width
@@ -693,7 +695,7 @@ def draw_field(canvas, field_y):
         cells[found[0]] = [first + index * CELL_PITCH for index in range(len(found))]
     for bottoms in cells.values():
         for bottom in bottoms:
-            cell_rails(canvas, bottom, 2 * len(FIELD[1]))
+            cell_rails(canvas, bottom, CELL_FINGERS)
 
     for mirror, side in ((False, "XBR"), (True, "XBT")):
         canvas.mirror = mirror
@@ -749,17 +751,16 @@ def draw_field(canvas, field_y):
                         canvas.box("met2", x + 0.83, y - 0.185, x + COLUMN_PITCH + 0.17, y + 0.185)
                     else:
                         canvas.box("met3", x + 1.14, base + plate, x + COLUMN_PITCH - 0.14, base + GROUP_HEIGHT - plate)
-            fingers = len(FIELD[row]) * 2
             last = COLUMN_LEFT + (len(FIELD[row]) - 1) * COLUMN_PITCH
             middle = base + GROUP_MIDDLE
             if row in cells:
                 for index, bottom in enumerate(cells[row]):
-                    m_y, nr_y, gate_y = device_cell(canvas, bottom, fingers, CELL_GATE[bit], not index)
+                    m_y, nr_y, gate_y = device_cell(canvas, bottom, CELL_FINGERS, CELL_GATE[bit], not index)
                     ends.setdefault(bit, []).append((m_y, nr_y, gate_y))
                     nr_ys.append(nr_y)
-                reach = cell_strips(fingers)[M_VIA]
+                reach = cell_strips(CELL_FINGERS)[M_VIA]
             else:
-                reach = cell_strips(fingers)[M_LINK]
+                reach = cell_strips(CELL_FINGERS)[M_LINK]
                 via2(canvas, reach, middle)
                 ends.setdefault(bit, []).append((middle, None, None))
             canvas.box("met3", last + 1.14, middle - 0.17, reach + 0.2, middle + 0.17)
@@ -771,14 +772,14 @@ def draw_field(canvas, field_y):
                 x = EN_X[bit]
                 top = strip + GATE_Y
             else:
-                x = cell_strips(8)[CELL_GATE[bit]]
+                x = cell_strips(CELL_FINGERS)[CELL_GATE[bit]]
                 top = max(gate for m_y, nr_y, gate in ends[bit] if gate)
                 m_ys = [m_y for m_y, nr_y, gate in ends[bit]]
-                link_x = cell_strips(8)[M_LINK]
+                link_x = cell_strips(CELL_FINGERS)[M_LINK]
                 canvas.box("met2", link_x - 0.07, min(m_ys), link_x + 0.07, max(m_ys))
             canvas.box("met2", x - 0.07, field_y - 0.6, x + 0.07, top)
             lanes.append((ENABLES["%s%d" % (side, bit)], canvas.real_x(x), field_y - 0.6))
-        nr_x = cell_strips(8)[NR_STRIP]
+        nr_x = cell_strips(CELL_FINGERS)[NR_STRIP]
         via1(canvas, nr_x, strip + NR_Y)
         canvas.box("met2", nr_x - 0.07, nr_ys[0], nr_x + 0.07, nr_ys[-1])
 
@@ -1351,7 +1352,7 @@ def plan_spines(devices, lanes):
 
 
 def build():
-    devices = flatten(read_netlist(NETLIST), "sense_slice")
+    devices = flatten(SUBCKTS, "sense_slice")
     canvas = Canvas()
     known = dict(SPINES)
     known.update(plan_spines(devices, draw_field(Canvas(), 0.0)[0]))
