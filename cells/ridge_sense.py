@@ -9,10 +9,10 @@ WIRE_FF_PER_UM = 0.2
 ARRAY_WIDTH_UM = COLUMNS * CELL_WIDTH_UM
 ARRAY_HEIGHT_UM = ROWS * CELL_HEIGHT_UM
 
-# The drawn slice is 8 column pitches wide, so the 16 slices stand in one row of 448 um centred
+# The drawn slice is 4 column pitches wide, so the 16 slices stand in one row of 224 um centred
 # under the array. Every RBL fans out over the same length as the outermost one, so the columns
 # stay alike and the slice's bitline pad can count on the fan-out's capacitance.
-SLICE_WIDTH_UM = 28.0
+SLICE_WIDTH_UM = 14.0
 SENSE_ROW_UM = COLUMNS * SLICE_WIDTH_UM
 FANOUT_RISE_UM = 20
 FANOUT_UM = (SENSE_ROW_UM - SLICE_WIDTH_UM) / 2 - (ARRAY_WIDTH_UM - CELL_WIDTH_UM) / 2 + FANOUT_RISE_UM

@@ -49,11 +49,11 @@ Xslice15 RBL15 VREF PCHB CALB THB SAE TRIM90 TRIM91 TRIM92 TRIM93 TRIM94 TRIM95 
 
 * WIRE LOADS
 C_CLK CLK VSS 30.4f
-C_SAE SAE VSS 89.6f
-C_PCHB PCHB VSS 89.6f
-C_CALB CALB VSS 89.6f
-C_THB THB VSS 89.6f
-C_VREF VREF VSS 91.6f
+C_SAE SAE VSS 44.8f
+C_PCHB PCHB VSS 44.8f
+C_CALB CALB VSS 44.8f
+C_THB THB VSS 44.8f
+C_VREF VREF VSS 46.8f
 C_RWLEN RWLEN VSS 8.0f
 C_REL REL VSS 8.0f
 C_CALL CALL VSS 8.0f
@@ -101,117 +101,117 @@ C_Q12 Q12 VSS 2.0f
 C_Q13 Q13 VSS 2.0f
 C_Q14 Q14 VSS 2.0f
 C_Q15 Q15 VSS 2.0f
-C_TRIM0 TRIM0 VSS 44.8f
-C_TRIM1 TRIM1 VSS 44.8f
-C_TRIM2 TRIM2 VSS 44.8f
-C_TRIM3 TRIM3 VSS 44.8f
-C_TRIM4 TRIM4 VSS 44.8f
-C_TRIM5 TRIM5 VSS 44.8f
-C_TRIM6 TRIM6 VSS 44.8f
-C_TRIM7 TRIM7 VSS 44.8f
-C_TRIM8 TRIM8 VSS 44.8f
-C_TRIM9 TRIM9 VSS 44.8f
-C_TRIM10 TRIM10 VSS 44.8f
-C_TRIM11 TRIM11 VSS 44.8f
-C_TRIM12 TRIM12 VSS 44.8f
-C_TRIM13 TRIM13 VSS 44.8f
-C_TRIM14 TRIM14 VSS 44.8f
-C_TRIM15 TRIM15 VSS 44.8f
-C_TRIM16 TRIM16 VSS 44.8f
-C_TRIM17 TRIM17 VSS 44.8f
-C_TRIM18 TRIM18 VSS 44.8f
-C_TRIM19 TRIM19 VSS 44.8f
-C_TRIM20 TRIM20 VSS 44.8f
-C_TRIM21 TRIM21 VSS 44.8f
-C_TRIM22 TRIM22 VSS 44.8f
-C_TRIM23 TRIM23 VSS 44.8f
-C_TRIM24 TRIM24 VSS 44.8f
-C_TRIM25 TRIM25 VSS 44.8f
-C_TRIM26 TRIM26 VSS 44.8f
-C_TRIM27 TRIM27 VSS 44.8f
-C_TRIM28 TRIM28 VSS 44.8f
-C_TRIM29 TRIM29 VSS 44.8f
-C_TRIM30 TRIM30 VSS 44.8f
-C_TRIM31 TRIM31 VSS 44.8f
-C_TRIM32 TRIM32 VSS 44.8f
-C_TRIM33 TRIM33 VSS 44.8f
-C_TRIM34 TRIM34 VSS 44.8f
-C_TRIM35 TRIM35 VSS 44.8f
-C_TRIM36 TRIM36 VSS 44.8f
-C_TRIM37 TRIM37 VSS 44.8f
-C_TRIM38 TRIM38 VSS 44.8f
-C_TRIM39 TRIM39 VSS 44.8f
-C_TRIM40 TRIM40 VSS 44.8f
-C_TRIM41 TRIM41 VSS 44.8f
-C_TRIM42 TRIM42 VSS 44.8f
-C_TRIM43 TRIM43 VSS 44.8f
-C_TRIM44 TRIM44 VSS 44.8f
-C_TRIM45 TRIM45 VSS 44.8f
-C_TRIM46 TRIM46 VSS 44.8f
-C_TRIM47 TRIM47 VSS 44.8f
-C_TRIM48 TRIM48 VSS 44.8f
-C_TRIM49 TRIM49 VSS 44.8f
-C_TRIM50 TRIM50 VSS 44.8f
-C_TRIM51 TRIM51 VSS 44.8f
-C_TRIM52 TRIM52 VSS 44.8f
-C_TRIM53 TRIM53 VSS 44.8f
-C_TRIM54 TRIM54 VSS 44.8f
-C_TRIM55 TRIM55 VSS 44.8f
-C_TRIM56 TRIM56 VSS 44.8f
-C_TRIM57 TRIM57 VSS 44.8f
-C_TRIM58 TRIM58 VSS 44.8f
-C_TRIM59 TRIM59 VSS 44.8f
-C_TRIM60 TRIM60 VSS 44.8f
-C_TRIM61 TRIM61 VSS 44.8f
-C_TRIM62 TRIM62 VSS 44.8f
-C_TRIM63 TRIM63 VSS 44.8f
-C_TRIM64 TRIM64 VSS 44.8f
-C_TRIM65 TRIM65 VSS 44.8f
-C_TRIM66 TRIM66 VSS 44.8f
-C_TRIM67 TRIM67 VSS 44.8f
-C_TRIM68 TRIM68 VSS 44.8f
-C_TRIM69 TRIM69 VSS 44.8f
-C_TRIM70 TRIM70 VSS 44.8f
-C_TRIM71 TRIM71 VSS 44.8f
-C_TRIM72 TRIM72 VSS 44.8f
-C_TRIM73 TRIM73 VSS 44.8f
-C_TRIM74 TRIM74 VSS 44.8f
-C_TRIM75 TRIM75 VSS 44.8f
-C_TRIM76 TRIM76 VSS 44.8f
-C_TRIM77 TRIM77 VSS 44.8f
-C_TRIM78 TRIM78 VSS 44.8f
-C_TRIM79 TRIM79 VSS 44.8f
-C_TRIM80 TRIM80 VSS 44.8f
-C_TRIM81 TRIM81 VSS 44.8f
-C_TRIM82 TRIM82 VSS 44.8f
-C_TRIM83 TRIM83 VSS 44.8f
-C_TRIM84 TRIM84 VSS 44.8f
-C_TRIM85 TRIM85 VSS 44.8f
-C_TRIM86 TRIM86 VSS 44.8f
-C_TRIM87 TRIM87 VSS 44.8f
-C_TRIM88 TRIM88 VSS 44.8f
-C_TRIM89 TRIM89 VSS 44.8f
-C_TRIM90 TRIM90 VSS 44.8f
-C_TRIM91 TRIM91 VSS 44.8f
-C_TRIM92 TRIM92 VSS 44.8f
-C_TRIM93 TRIM93 VSS 44.8f
-C_TRIM94 TRIM94 VSS 44.8f
-C_TRIM95 TRIM95 VSS 44.8f
-C_RBL0 RBL0 VSS 40.8f
-C_RBL1 RBL1 VSS 40.8f
-C_RBL2 RBL2 VSS 40.8f
-C_RBL3 RBL3 VSS 40.8f
-C_RBL4 RBL4 VSS 40.8f
-C_RBL5 RBL5 VSS 40.8f
-C_RBL6 RBL6 VSS 40.8f
-C_RBL7 RBL7 VSS 40.8f
-C_RBL8 RBL8 VSS 40.8f
-C_RBL9 RBL9 VSS 40.8f
-C_RBL10 RBL10 VSS 40.8f
-C_RBL11 RBL11 VSS 40.8f
-C_RBL12 RBL12 VSS 40.8f
-C_RBL13 RBL13 VSS 40.8f
-C_RBL14 RBL14 VSS 40.8f
-C_RBL15 RBL15 VSS 40.8f
+C_TRIM0 TRIM0 VSS 22.4f
+C_TRIM1 TRIM1 VSS 22.4f
+C_TRIM2 TRIM2 VSS 22.4f
+C_TRIM3 TRIM3 VSS 22.4f
+C_TRIM4 TRIM4 VSS 22.4f
+C_TRIM5 TRIM5 VSS 22.4f
+C_TRIM6 TRIM6 VSS 22.4f
+C_TRIM7 TRIM7 VSS 22.4f
+C_TRIM8 TRIM8 VSS 22.4f
+C_TRIM9 TRIM9 VSS 22.4f
+C_TRIM10 TRIM10 VSS 22.4f
+C_TRIM11 TRIM11 VSS 22.4f
+C_TRIM12 TRIM12 VSS 22.4f
+C_TRIM13 TRIM13 VSS 22.4f
+C_TRIM14 TRIM14 VSS 22.4f
+C_TRIM15 TRIM15 VSS 22.4f
+C_TRIM16 TRIM16 VSS 22.4f
+C_TRIM17 TRIM17 VSS 22.4f
+C_TRIM18 TRIM18 VSS 22.4f
+C_TRIM19 TRIM19 VSS 22.4f
+C_TRIM20 TRIM20 VSS 22.4f
+C_TRIM21 TRIM21 VSS 22.4f
+C_TRIM22 TRIM22 VSS 22.4f
+C_TRIM23 TRIM23 VSS 22.4f
+C_TRIM24 TRIM24 VSS 22.4f
+C_TRIM25 TRIM25 VSS 22.4f
+C_TRIM26 TRIM26 VSS 22.4f
+C_TRIM27 TRIM27 VSS 22.4f
+C_TRIM28 TRIM28 VSS 22.4f
+C_TRIM29 TRIM29 VSS 22.4f
+C_TRIM30 TRIM30 VSS 22.4f
+C_TRIM31 TRIM31 VSS 22.4f
+C_TRIM32 TRIM32 VSS 22.4f
+C_TRIM33 TRIM33 VSS 22.4f
+C_TRIM34 TRIM34 VSS 22.4f
+C_TRIM35 TRIM35 VSS 22.4f
+C_TRIM36 TRIM36 VSS 22.4f
+C_TRIM37 TRIM37 VSS 22.4f
+C_TRIM38 TRIM38 VSS 22.4f
+C_TRIM39 TRIM39 VSS 22.4f
+C_TRIM40 TRIM40 VSS 22.4f
+C_TRIM41 TRIM41 VSS 22.4f
+C_TRIM42 TRIM42 VSS 22.4f
+C_TRIM43 TRIM43 VSS 22.4f
+C_TRIM44 TRIM44 VSS 22.4f
+C_TRIM45 TRIM45 VSS 22.4f
+C_TRIM46 TRIM46 VSS 22.4f
+C_TRIM47 TRIM47 VSS 22.4f
+C_TRIM48 TRIM48 VSS 22.4f
+C_TRIM49 TRIM49 VSS 22.4f
+C_TRIM50 TRIM50 VSS 22.4f
+C_TRIM51 TRIM51 VSS 22.4f
+C_TRIM52 TRIM52 VSS 22.4f
+C_TRIM53 TRIM53 VSS 22.4f
+C_TRIM54 TRIM54 VSS 22.4f
+C_TRIM55 TRIM55 VSS 22.4f
+C_TRIM56 TRIM56 VSS 22.4f
+C_TRIM57 TRIM57 VSS 22.4f
+C_TRIM58 TRIM58 VSS 22.4f
+C_TRIM59 TRIM59 VSS 22.4f
+C_TRIM60 TRIM60 VSS 22.4f
+C_TRIM61 TRIM61 VSS 22.4f
+C_TRIM62 TRIM62 VSS 22.4f
+C_TRIM63 TRIM63 VSS 22.4f
+C_TRIM64 TRIM64 VSS 22.4f
+C_TRIM65 TRIM65 VSS 22.4f
+C_TRIM66 TRIM66 VSS 22.4f
+C_TRIM67 TRIM67 VSS 22.4f
+C_TRIM68 TRIM68 VSS 22.4f
+C_TRIM69 TRIM69 VSS 22.4f
+C_TRIM70 TRIM70 VSS 22.4f
+C_TRIM71 TRIM71 VSS 22.4f
+C_TRIM72 TRIM72 VSS 22.4f
+C_TRIM73 TRIM73 VSS 22.4f
+C_TRIM74 TRIM74 VSS 22.4f
+C_TRIM75 TRIM75 VSS 22.4f
+C_TRIM76 TRIM76 VSS 22.4f
+C_TRIM77 TRIM77 VSS 22.4f
+C_TRIM78 TRIM78 VSS 22.4f
+C_TRIM79 TRIM79 VSS 22.4f
+C_TRIM80 TRIM80 VSS 22.4f
+C_TRIM81 TRIM81 VSS 22.4f
+C_TRIM82 TRIM82 VSS 22.4f
+C_TRIM83 TRIM83 VSS 22.4f
+C_TRIM84 TRIM84 VSS 22.4f
+C_TRIM85 TRIM85 VSS 22.4f
+C_TRIM86 TRIM86 VSS 22.4f
+C_TRIM87 TRIM87 VSS 22.4f
+C_TRIM88 TRIM88 VSS 22.4f
+C_TRIM89 TRIM89 VSS 22.4f
+C_TRIM90 TRIM90 VSS 22.4f
+C_TRIM91 TRIM91 VSS 22.4f
+C_TRIM92 TRIM92 VSS 22.4f
+C_TRIM93 TRIM93 VSS 22.4f
+C_TRIM94 TRIM94 VSS 22.4f
+C_TRIM95 TRIM95 VSS 22.4f
+C_RBL0 RBL0 VSS 19.8f
+C_RBL1 RBL1 VSS 19.8f
+C_RBL2 RBL2 VSS 19.8f
+C_RBL3 RBL3 VSS 19.8f
+C_RBL4 RBL4 VSS 19.8f
+C_RBL5 RBL5 VSS 19.8f
+C_RBL6 RBL6 VSS 19.8f
+C_RBL7 RBL7 VSS 19.8f
+C_RBL8 RBL8 VSS 19.8f
+C_RBL9 RBL9 VSS 19.8f
+C_RBL10 RBL10 VSS 19.8f
+C_RBL11 RBL11 VSS 19.8f
+C_RBL12 RBL12 VSS 19.8f
+C_RBL13 RBL13 VSS 19.8f
+C_RBL14 RBL14 VSS 19.8f
+C_RBL15 RBL15 VSS 19.8f
 
 .ends ridge_sense

@@ -227,14 +227,14 @@ XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd
 XPCH RBL PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles the bitline to a millivolt within the low phase at the slow corner
 XCAL RBL CALB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same device as the precharge, so the RBL sees the same turn-off charge
 * The bitline is padded so the latch's gate charge is a small share of each floating input. Its
-* fan-out from the array to the sense row carries about 41 fF, so the pad makes up the rest.
-XCPAD RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
+* fan-out from the array to the sense row carries about 20 fF, so the pad makes up the rest.
+XCPAD RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * THRESHOLD
 XTHS TH THB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the precharge device on the other input
 XTHD TH VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off, copies the calibration device's drain on the RBL
 XTR TH VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.9488 as=1.008 pd=22.72 ps=11.52 $ off, one finger for each read stack drain on the RBL
-* MIM for the bitline's pad and its 244 um of wire
+* MIM for the bitline's pad and its 139 um of column and fan-out
 XCTH TH VSS sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13
 
 * STRONGARM LATCH

@@ -14,12 +14,12 @@ STEP_AFTER_RISE_NS = 0.33  # the switches are open at every corner, and SAE is a
 STEP_END_NS = 2.9  # the step falls while precharge and the switches are on again
 
 # each slice's input capacitance on the shared lines, from an AC run, for the other 15 slices,
-# and the 448 um sense row at 0.2 fF/um
+# and the 224 um sense row at 0.2 fF/um
 SLICE_PIN_FF = {"SAE": 20.6, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
-WIRE_FF = 89.6
-VREF_FF = 91.6
-# 40 um of column and the 204 um fan-out to the sense row
-RBL_WIRE_FF = 48.8
+WIRE_FF = 44.8
+VREF_FF = 46.8
+# 40 um of column and the 98.75 um fan-out to the sense row
+RBL_WIRE_FF = 27.75
 STEP_FF = 2.0
 RWL_WIRE_FF = 11.2
 Q_LOAD_FF = 10.0
