@@ -1,225 +1,45 @@
 .subckt sense_trim_1 X EN NR VSS VDD
 * Each unit is three MIMs in series, a third of the smallest MIM, so the integrating nodes stay small.
-* An off unit floats from X through M, and the SAE reset puts M back at VDD every cycle, so it
-* holds no charge and never clamps below VSS. Both devices at M scale with the weight, so the
+* XCA and XCB stand on one H plate, XCC on the group's M plate, and G joins the top plates of XCB
+* and XCC. An off unit floats from X through M, and the SAE reset puts M back at VDD every cycle, so
+* it holds no charge and never clamps below VSS. Both devices at M scale with the weight, so the
 * junctions that load a floating unit keep the bits binary.
 XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB0 G0 H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one 0.42 um finger a unit, joins an off unit to the reset
+XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0 $ one 0.42 um finger, M on its end strip
+XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0 $ one 0.42 um finger, joins an off unit to the reset
 .ends sense_trim_1
 
 .subckt sense_trim_2 X EN NR VSS VDD
 XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB0 G0 H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCA1 X H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB1 H1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB1 G1 H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC1 G1 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 2 fingers of 0.42 um, one a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 2 fingers of 0.42 um, one a unit, joins an off unit to the reset
+XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=0.58 ps=2.0 $ 2 fingers of 0.42 um on one M strip, 0.06 um2 of drain a unit
+XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=0.58 ps=2.0 $ 2 fingers of 0.42 um on one M strip, joins an off unit to the reset
 .ends sense_trim_2
 
+* Bits 2 to 5 are built of this group, repeated, so every unit of the bank meets the same
+* switches and the same plate around it, and each group's switches stand beside its plate.
 .subckt sense_trim_4 X EN NR VSS VDD
 XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB0 G0 H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCA1 X H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB1 H1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB1 G1 H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC1 G1 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCA2 X H2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB2 H2 G2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB2 G2 H2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC2 G2 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCA3 X H3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB3 H3 G3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCB3 G3 H3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCC3 G3 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ 4 fingers of 0.42 um, one a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ 4 fingers of 0.42 um, one a unit, joins an off unit to the reset
+XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ 2 fingers of 0.84 um on one M strip, 0.06 um2 of drain a unit
+XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ 2 fingers of 0.84 um on one M strip, joins an off unit to the reset
 .ends sense_trim_4
-
-.subckt sense_trim_8 X EN NR VSS VDD
-XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA1 X H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB1 H1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC1 G1 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2 X H2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB2 H2 G2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC2 G2 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3 X H3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB3 H3 G3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC3 G3 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4 X H4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB4 H4 G4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC4 G4 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5 X H5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB5 H5 G5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC5 G5 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6 X H6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB6 H6 G6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC6 G6 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA7 X H7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB7 H7 G7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC7 G7 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36 $ 8 fingers of 0.42 um, one a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36 $ 8 fingers of 0.42 um, one a unit, joins an off unit to the reset
-.ends sense_trim_8
-
-.subckt sense_trim_16 X EN NR VSS VDD
-XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA1 X H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB1 H1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC1 G1 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2 X H2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB2 H2 G2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC2 G2 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3 X H3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB3 H3 G3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC3 G3 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4 X H4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB4 H4 G4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC4 G4 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5 X H5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB5 H5 G5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC5 G5 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6 X H6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB6 H6 G6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC6 G6 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA7 X H7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB7 H7 G7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC7 G7 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA8 X H8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB8 H8 G8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC8 G8 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA9 X H9 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB9 H9 G9 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC9 G9 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA10 X H10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB10 H10 G10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC10 G10 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA11 X H11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB11 H11 G11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC11 G11 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA12 X H12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB12 H12 G12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC12 G12 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA13 X H13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB13 H13 G13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC13 G13 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA14 X H14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB14 H14 G14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC14 G14 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA15 X H15 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB15 H15 G15 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC15 G15 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72 $ 16 fingers of 0.42 um, one a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72 $ 16 fingers of 0.42 um, one a unit, joins an off unit to the reset
-.ends sense_trim_16
-
-.subckt sense_trim_32 X EN NR VSS VDD
-XCA0 X H0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB0 H0 G0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC0 G0 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA1 X H1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB1 H1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC1 G1 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2 X H2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB2 H2 G2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC2 G2 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3 X H3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB3 H3 G3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC3 G3 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4 X H4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB4 H4 G4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC4 G4 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5 X H5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB5 H5 G5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC5 G5 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6 X H6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB6 H6 G6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC6 G6 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA7 X H7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB7 H7 G7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC7 G7 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA8 X H8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB8 H8 G8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC8 G8 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA9 X H9 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB9 H9 G9 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC9 G9 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA10 X H10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB10 H10 G10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC10 G10 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA11 X H11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB11 H11 G11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC11 G11 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA12 X H12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB12 H12 G12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC12 G12 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA13 X H13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB13 H13 G13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC13 G13 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA14 X H14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB14 H14 G14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC14 G14 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA15 X H15 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB15 H15 G15 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC15 G15 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA16 X H16 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB16 H16 G16 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC16 G16 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA17 X H17 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB17 H17 G17 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC17 G17 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA18 X H18 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB18 H18 G18 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC18 G18 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA19 X H19 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB19 H19 G19 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC19 G19 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA20 X H20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB20 H20 G20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC20 G20 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA21 X H21 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB21 H21 G21 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC21 G21 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA22 X H22 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB22 H22 G22 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC22 G22 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA23 X H23 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB23 H23 G23 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC23 G23 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA24 X H24 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB24 H24 G24 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC24 G24 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA25 X H25 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB25 H25 G25 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC25 G25 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA26 X H26 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB26 H26 G26 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC26 G26 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA27 X H27 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB27 H27 G27 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC27 G27 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA28 X H28 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB28 H28 G28 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC28 G28 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA29 X H29 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB29 H29 G29 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC29 G29 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA30 X H30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB30 H30 G30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC30 G30 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA31 X H31 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCB31 H31 G31 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCC31 G31 M sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XS M EN VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 32 fingers of 0.42 um, one a unit
-XO M EN NR VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 32 fingers of 0.42 um, one a unit, joins an off unit to the reset
-.ends sense_trim_32
 
 .subckt sense_slice RBL VREF PCHB CALB THB SAE T0 T1 T2 T3 T4 T5 Q VDD VSS
 
@@ -291,12 +111,34 @@ XBR1 XR T1D NRR VSS VDD sense_trim_2
 XBT1 XT T1B NRT VSS VDD sense_trim_2
 XBR2 XR T2D NRR VSS VDD sense_trim_4
 XBT2 XT T2B NRT VSS VDD sense_trim_4
-XBR3 XR T3D NRR VSS VDD sense_trim_8
-XBT3 XT T3B NRT VSS VDD sense_trim_8
-XBR4 XR T4D NRR VSS VDD sense_trim_16
-XBT4 XT T4B NRT VSS VDD sense_trim_16
-XBR5 XR T5D NRR VSS VDD sense_trim_32
-XBT5 XT T5B NRT VSS VDD sense_trim_32
+XBR3A XR T3D NRR VSS VDD sense_trim_4
+XBR3B XR T3D NRR VSS VDD sense_trim_4
+XBT3A XT T3B NRT VSS VDD sense_trim_4
+XBT3B XT T3B NRT VSS VDD sense_trim_4
+XBR4A XR T4D NRR VSS VDD sense_trim_4
+XBR4B XR T4D NRR VSS VDD sense_trim_4
+XBR4C XR T4D NRR VSS VDD sense_trim_4
+XBR4D XR T4D NRR VSS VDD sense_trim_4
+XBT4A XT T4B NRT VSS VDD sense_trim_4
+XBT4B XT T4B NRT VSS VDD sense_trim_4
+XBT4C XT T4B NRT VSS VDD sense_trim_4
+XBT4D XT T4B NRT VSS VDD sense_trim_4
+XBR5A XR T5D NRR VSS VDD sense_trim_4
+XBR5B XR T5D NRR VSS VDD sense_trim_4
+XBR5C XR T5D NRR VSS VDD sense_trim_4
+XBR5D XR T5D NRR VSS VDD sense_trim_4
+XBR5E XR T5D NRR VSS VDD sense_trim_4
+XBR5F XR T5D NRR VSS VDD sense_trim_4
+XBR5G XR T5D NRR VSS VDD sense_trim_4
+XBR5H XR T5D NRR VSS VDD sense_trim_4
+XBT5A XT T5B NRT VSS VDD sense_trim_4
+XBT5B XT T5B NRT VSS VDD sense_trim_4
+XBT5C XT T5B NRT VSS VDD sense_trim_4
+XBT5D XT T5B NRT VSS VDD sense_trim_4
+XBT5E XT T5B NRT VSS VDD sense_trim_4
+XBT5F XT T5B NRT VSS VDD sense_trim_4
+XBT5G XT T5B NRT VSS VDD sense_trim_4
+XBT5H XT T5B NRT VSS VDD sense_trim_4
 
 * OUTPUT LATCH
 * Inverters keep the latch's state off the StrongARM outputs, so the last decision loads neither side.

@@ -60,7 +60,7 @@ def mcon(canvas, x, y):
 def via1(canvas, x, y):
     canvas.square("via1", x, y, 0.15)
     canvas.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    canvas.box("met2", x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+    canvas.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 def via2(canvas, x, y):

@@ -1,0 +1,204 @@
+import klayout.db as db
+
+from shapes import Fingers, gate_contact, mcon, mim, tap, via1, via2, via3, wire
+
+# FLOOR PLAN
+# Field coordinates: x as in the slice, y up from the field's edge at the latch band. A period holds
+# two groups of four units, one either side of the switch corridor, in two rows mirrored about the
+# groups' M plate. A unit is XCA on X and XCB beside it on one H plate, and XCC on the group's M
+# plate, with G joining the tops of XCB and XCC in met4. X sheets cover the XCA rows of two periods.
+WIDTH = 14.0
+AXIS = WIDTH / 2
+COLUMNS = [0.74, 3.22]  # capm left edges of the left group; the right group mirrors them
+PERIOD = 12.96
+MARGIN = 0.3
+CA, CB, CC = 0.0, 1.84, 4.32  # lower row, from the period's base; the upper row mirrors them
+UPPER = PERIOD - 2.48  # the upper row's XCA
+PERIODS = [5, 5, 5, 5, 4, 4, 3, None]  # from the latch out; None is the small bits' period
+HEIGHT = MARGIN + (len(PERIODS) - 1) * PERIOD + UPPER + 1.0 + 1.5
+
+# SWITCH CELLS
+# XS under XO on shared gates, sources on the outer strips and M between them. Both groups' cells
+# of a period share its tap rails across the corridor. Levels are from the cell's bottom, and a
+# 0.42 um cell keeps the 0.84 um cell's rails and bars.
+CELL_LEFT = 4.95
+CELL_Y = 3.7
+VSS_Y = 0.205
+N_BOTTOM = 0.68
+GATE_Y = 1.82
+P_BOTTOM = 2.15
+VDD_Y = 3.465
+NWELL = (1.86, 3.85)
+M_Y = N_BOTTOM + 0.21
+NR_Y = P_BOTTOM + 0.21
+TAB_X = 4.6  # via stack from the M plate down to the M bar
+SMALL_CELL_Y = 8.0  # bit 0's cell, above bit 1's
+
+# CORRIDOR
+# met2 lines 0.34 um apart, none under the X spine. These are the XR field's; the XT field is the
+# same drawing turned about the band's centre, so there its lines read 14 - x.
+TRACKS = {"VDD": 5.54, "EN0": 5.88, "EN1": 6.22, "NR": 6.56, "EN2": 7.44, "EN3": 7.78, "EN4": 8.12,
+          "EN5": 8.46, "VSS": 8.8}
+INPUT_X = 5.9  # RBL in met3
+SPINE_WIDTH = 0.3
+STRAP_WIDTH = 0.5
+
+MIRROR = db.DCplxTrans(1, 180, True, db.DVector(WIDTH, 0))
+
+
+def base_of(index):
+    return MARGIN + index * PERIOD
+
+
+# UNITS
+def unit(canvas, x, base, upper):
+    def at(offset):
+        return base + UPPER - offset if upper else base + offset
+
+    low = min(at(CA), at(CB))
+    canvas.box("met3", x - 0.14, low - 0.14, x + 1.14, low + 2.98)
+    for offset in (CA, CB):
+        mim(canvas, x, at(offset), 1.0, 1.0, plate=False)
+    wire(canvas, "met4", x + 0.5, at(CB) + 0.5, x + 0.5, at(CC) + 0.5, 0.33)
+
+
+def plate(canvas, columns, base, rows):
+    """XCC MIMs of one group on their M plate. rows picks the lower and upper row."""
+    for x in columns:
+        for offset, present in zip((CC, UPPER - CC), rows):
+            if present:
+                mim(canvas, x, base + offset, 1.0, 1.0, plate=False)
+    low = CC if rows[0] else UPPER - CC
+    high = UPPER - CC if rows[1] else CC
+    canvas.box("met3", min(columns) - 0.14, base + low - 0.14, max(columns) + 1.14, base + high + 1.14)
+
+
+def tab(canvas, y):
+    """met3 from the inner column's plate to the via stack at TAB_X."""
+    via1(canvas, TAB_X, y)
+    via2(canvas, TAB_X, y)
+    canvas.box("met3", TAB_X - 0.17, y - 0.17, COLUMNS[1] + 1.0, y + 0.17)
+
+
+# SWITCH CELL
+def cell(canvas, bottom, fingers, width, en_x, nr_x, m_y):
+    """One group's XS and XO with its gate, M and NR bars. x are in the drawing's own frame."""
+    n = Fingers(canvas, "n", CELL_LEFT, bottom + N_BOTTOM, width, 0.15, fingers + 1)
+    p = Fingers(canvas, "p", CELL_LEFT, bottom + P_BOTTOM, width, 0.15, fingers + 1)
+    for x in n.gates:
+        canvas.box("poly", x - 0.075, n.bottom - 0.13, x + 0.075, p.top + 0.13)
+    gate_x = n.strips[-1] if fingers % 2 == 0 else n.strips[0]
+    gate_y = bottom + GATE_Y
+    canvas.box("poly", min(n.gates[0] - 0.075, gate_x - 0.135), gate_y - 0.165,
+               max(n.gates[-1] + 0.075, gate_x + 0.135), gate_y + 0.165)
+    gate_contact(canvas, gate_x, gate_y)
+    mcon(canvas, gate_x, gate_y)
+    wire(canvas, "met1", gate_x, gate_y, en_x, gate_y, 0.26)
+    via1(canvas, en_x, gate_y)
+
+    # M on the odd strips, VSS and NR on the even ones
+    for index, x in enumerate(n.strips):
+        if index % 2:
+            canvas.box("li", x - 0.085, n.contacts[index][0] - 0.165, x + 0.085, p.contacts[index][-1] + 0.165)
+            mcon(canvas, x, m_y)
+        else:
+            canvas.box("li", x - 0.085, bottom + VSS_Y, x + 0.085, n.contacts[index][-1] + 0.165)
+            mcon(canvas, x, bottom + NR_Y)
+    wire(canvas, "met1", TAB_X, m_y, n.strips[1::2][-1], m_y, 0.26)
+    evens = n.strips[0::2] + [nr_x]
+    wire(canvas, "met1", min(evens), bottom + NR_Y, max(evens), bottom + NR_Y, 0.26)
+    via1(canvas, nr_x, bottom + NR_Y)
+
+
+def rails(canvas, bottom, left, right, tracks):
+    """Tap rails and nwell of a cell row, with their vias to the VSS and VDD lines."""
+    tap(canvas, "p", left, right, bottom + VSS_Y)
+    tap(canvas, "n", left, right, bottom + VDD_Y)
+    canvas.box("nwell", left - 0.2, bottom + NWELL[0], right + 0.2, bottom + NWELL[1])
+    for net, level in (("VSS", VSS_Y), ("VDD", VDD_Y)):
+        mcon(canvas, tracks[net], bottom + level)
+        via1(canvas, tracks[net], bottom + level)
+
+
+# FIELD
+def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
+    """The whole field through the transform field. Lines named in through run its whole height, and
+    the input leaves in met4 where it ends short of the far edge."""
+    reach = dict.fromkeys(tracks, 0.0)
+    sides = {"left": field, "right": field * MIRROR}
+
+    def local(x, side):
+        return WIDTH - x if side == "right" else x
+
+    for index, bit in enumerate(PERIODS):
+        base = base_of(index)
+        bottom = base + CELL_Y
+        canvas.trans = field
+        rails(canvas, bottom, CELL_LEFT - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
+        for side, trans in sides.items():
+            canvas.trans = trans
+            small = bit is None and side == "right"
+            for x in COLUMNS:
+                for upper in (False, True):
+                    if not (small and x == COLUMNS[1] and not upper):
+                        unit(canvas, x, base, upper)
+            if small:
+                continue
+            en = "EN%d" % (2 if bit is None else bit)
+            plate(canvas, COLUMNS, base, (True, True))
+            tab(canvas, bottom + M_Y)
+            cell(canvas, bottom, 2, 0.84, local(tracks[en], side), local(tracks["NR"], side), bottom + M_Y)
+            reach[en] = max(reach[en], bottom + GATE_Y)
+        if bit is None:
+            small_bits(canvas, sides["right"], field, base, tracks, reach, local)
+        for net in ("VSS", "VDD", "NR"):
+            reach[net] = max(reach[net], bottom + VDD_Y)
+
+    # X sheets over the XCA rows, strapped across the corridor to the spine
+    canvas.trans = field
+    lows = [base_of(0)] + [base_of(index) - 2.48 for index in range(1, len(PERIODS))]
+    highs = [base_of(index) + 1.0 for index in range(len(PERIODS))]
+    lows.append(base_of(len(PERIODS) - 1) + UPPER)
+    highs.append(lows[-1] + 1.0)
+    inner = COLUMNS[1] + 1.0
+    for low, high in zip(lows, highs):
+        canvas.box("met4", COLUMNS[0], low, inner, high)
+        canvas.box("met4", WIDTH - inner, low, WIDTH - COLUMNS[0], high)
+        wire(canvas, "met4", inner, (low + high) / 2, WIDTH - inner, (low + high) / 2, STRAP_WIDTH)
+    canvas.box("met4", AXIS - SPINE_WIDTH / 2, 0.0, AXIS + SPINE_WIDTH / 2, (lows[-1] + highs[-1]) / 2)
+
+    # corridor lines and the input
+    for net, x in tracks.items():
+        top = HEIGHT if net in through else reach.get(net, 0.0) + 0.16
+        canvas.box("met2", x - 0.07, 0.0, x + 0.07, top)
+    canvas.box("met3", INPUT_X - 0.17, 0.0, INPUT_X + 0.17, input_end)
+    if input_end < HEIGHT:
+        via3(canvas, INPUT_X, input_end)
+        wire(canvas, "met4", INPUT_X, input_end, INPUT_X, HEIGHT, 0.3)
+
+
+def small_bits(canvas, right, field, base, tracks, reach, local):
+    """Bit 1 on the right's outer column, bit 0 on its inner column's upper row. Bit 1's plate reaches
+    the corridor through the inner column's free lower place, under a strip that keeps 1.34 um from
+    bit 0's MIM. Bit 0's cell stands above bit 1's, on rails of its own."""
+    bottom = base + CELL_Y
+    canvas.trans = right
+    outer, inner = COLUMNS
+    plate(canvas, [outer], base, (True, True))
+    strip_top = base + UPPER - CC - 1.34
+    canvas.box("met3", outer + 1.0, base + CC - 0.14, TAB_X + 0.17, strip_top)
+    tab(canvas, bottom + M_Y)
+    cell(canvas, bottom, 2, 0.42, local(tracks["EN1"], "right"), local(tracks["NR"], "right"), bottom + M_Y)
+    reach["EN1"] = max(reach["EN1"], bottom + GATE_Y)
+
+    plate(canvas, [inner], base, (False, True))
+    top = base + SMALL_CELL_Y
+    link_y = base + UPPER - CC + 0.5
+    tab(canvas, link_y)
+    wire(canvas, "met1", TAB_X, link_y, TAB_X, top + M_Y, 0.26)
+    cell(canvas, top, 1, 0.42, local(tracks["EN0"], "right"), local(tracks["NR"], "right"), top + M_Y)
+    reach["EN0"] = max(reach["EN0"], top + GATE_Y)
+    canvas.trans = field
+    rails(canvas, top, tracks["VDD"] - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
+    for net in ("VSS", "VDD", "NR"):
+        reach[net] = max(reach[net], top + VDD_Y)
