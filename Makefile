@@ -48,7 +48,7 @@ check-generated:
 # DRAWN BLOCKS
 layout: build/layout/sense_slice.gds
 
-build/layout/sense_slice.gds: layout/sense_slice.py cells/sense_slice.spice
+build/layout/sense_slice.gds: layout/sense_slice.py layout/trim_field.py layout/latch_band.py layout/shapes.py
 	$(LAYOUT_PYTHON) layout/sense_slice.py
 
 # The drawn slice with its parallel fingers merged, for runs of the macro on the drawn slice.

@@ -17,11 +17,11 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "sense_slice.gds")
 # The XT field is the XR field turned about the band's centre, so their wiring matches.
 WIDTH = trim_field.WIDTH
 BOTTOM_END = 17.6
-TOP_END = 7.2
+TOP_END = 8.4
 # The XT field's extra lines: the first driver stage's outputs and the supplies run its whole
 # height, and Q passes it on the free track.
 THROUGH = ["EN0", "EN1", "EN2", "EN3", "EN4", "EN5", "VDD", "VSS", "Q"]
-XT_TRACKS = dict(trim_field.TRACKS, Q=5.2)
+XT_TRACKS = dict(trim_field.TRACKS, Q=8.8)
 
 # BITLINE AND THRESHOLD ENDS
 # XPCH and XCAL share their RBL strip, as XTHS and XTHD share their TH strip. Row lines run in met2
@@ -44,48 +44,58 @@ def rail(canvas, kind, y):
 
 
 def bitline_end(canvas, y0):
-    """XPCH, XCAL and the RBL pad above the XR field. Returns the RBL port's position."""
-    lines = {"VREF": y0 + 0.45, "CALB": y0 + 0.95, "PCHB": y0 + 1.65}
+    """XPCH, XCAL and the RBL pad above the XR field, the rails next to the field so that its VDD and
+    VSS lines land on them, and the row lines along the top."""
+    vss_y, vdd_y = y0 + 0.5, y0 + 1.5
+    vss_x, vdd_x = trim_field.TRACKS["VSS"], trim_field.TRACKS["VDD"]
+    for kind, y in (("p", vss_y), ("n", vdd_y)):
+        tap(canvas, kind, 0.2, 8.0, y)
+        canvas.box("met1", 0.2, y - 0.165, 8.0, y + 0.165)
+        x = 0.45
+        while x < 7.8:
+            canvas.square("mcon", x, y, 0.17)
+            x += 0.6
+    canvas.box("nwell", 0.0, vdd_y - 0.5, 8.2, y0 + 5.0)
+    for x, y in ((vss_x, vss_y), (vdd_x, vdd_y)):
+        canvas.box("met2", x - 0.07, y0, x + 0.07, y)
+        via1(canvas, x, y)
+    canvas.box("met1", 8.0, vss_y - 0.165, 9.0, vss_y + 0.165)
+    lines = {"PCHB": y0 + 6.6, "CALB": y0 + 7.3, "VREF": y0 + 8.0}
     for net, y in lines.items():
         canvas.box("met2", 0.0, y - 0.1, WIDTH, y + 0.1)
         canvas.label("met2", net, 0.2, y)
-    vdd_y, vss_y = y0 + 5.8, y0 + 6.8
-    canvas.box("nwell", 0.0, y0 + 2.0, 7.0, vdd_y + 0.4)
-    canvas.box("nwell", 0.0, vdd_y - 0.45, WIDTH, vdd_y + 0.45)
-    rail(canvas, "n", vdd_y)
-    rail(canvas, "p", vss_y)
-    canvas.label("met1", "VDD", 0.2, vdd_y)
-    canvas.label("met1", "VSS", 0.2, vss_y)
 
     # strips VREF, RBL, VDD under gates CALB and PCHB
-    device = Fingers(canvas, "p", SWITCH_LEFT, y0 + 2.4, SWITCH_WIDTH, 0.15, 3)
+    device = Fingers(canvas, "p", SWITCH_LEFT, y0 + 2.0, SWITCH_WIDTH, 0.15, 3)
     for x, net in zip(device.gates, ("CALB", "PCHB")):
-        canvas.box("poly", x - 0.075, lines[net], x + 0.075, device.bottom)
+        canvas.box("poly", x - 0.075, device.top, x + 0.075, lines[net])
         gate_contact(canvas, x, lines[net])
         mcon(canvas, x, lines[net])
         via1(canvas, x, lines[net])
-    vref_x, rbl_x, vdd_x = device.strips
-    mcon(canvas, vref_x, y0 + 2.6)
-    wire(canvas, "met1", vref_x, y0 + 2.6, 0.5, y0 + 2.6, 0.26)
-    wire(canvas, "met1", 0.5, y0 + 2.6, 0.5, lines["VREF"], 0.26)
+    vref_x, rbl_x, vdd_strip = device.strips
+    mcon(canvas, vref_x, y0 + 3.4)
+    wire(canvas, "met1", vref_x, y0 + 3.4, 0.5, y0 + 3.4, 0.26)
+    wire(canvas, "met1", 0.5, y0 + 3.4, 0.5, lines["VREF"], 0.26)
     via1(canvas, 0.5, lines["VREF"])
-    canvas.box("li", vdd_x - 0.085, device.top - 0.2, vdd_x + 0.085, vdd_y)
-    mcon(canvas, rbl_x, y0 + 3.4)
-    wire(canvas, "met1", rbl_x, y0 + 3.4, trim_field.INPUT_X, y0 + 3.4, 0.26)
-    via1(canvas, trim_field.INPUT_X, y0 + 3.4)
-    via2(canvas, trim_field.INPUT_X, y0 + 3.4)
+    canvas.box("li", vdd_strip - 0.085, vdd_y, vdd_strip + 0.085, device.bottom + 0.2)
+    mcon(canvas, rbl_x, y0 + 3.0)
+    wire(canvas, "met1", rbl_x, y0 + 3.0, trim_field.INPUT_X, y0 + 3.0, 0.26)
+    via1(canvas, trim_field.INPUT_X, y0 + 3.0)
+    via2(canvas, trim_field.INPUT_X, y0 + 3.0)
 
-    # RBL pad, bottom plate to VSS
+    # RBL pad, its bottom plate down to the VSS rail
     left = WIDTH - 0.6 - PAD
-    mim(canvas, left, y0 + 0.34, PAD, PAD)
-    canvas.box("met3", WIDTH - 1.2, y0 + 0.34 + PAD, WIDTH - 0.8, vss_y + 0.2)
-    via2(canvas, WIDTH - 1.0, vss_y)
-    via1(canvas, WIDTH - 1.0, vss_y)
-    wire(canvas, "met4", trim_field.INPUT_X, y0 + 2.8, left + 0.5, y0 + 2.8, 0.5)
-    via3(canvas, trim_field.INPUT_X, y0 + 2.8)
+    mim(canvas, left, y0 + 1.0, PAD, PAD)
+    canvas.box("met3", 8.4, vss_y - 0.2, 9.0, y0 + 1.0)
+    via1(canvas, 8.7, vss_y)
+    via2(canvas, 8.7, vss_y)
+    wire(canvas, "met4", trim_field.INPUT_X, y0 + 3.6, left + 0.5, y0 + 3.6, 0.5)
+    via3(canvas, trim_field.INPUT_X, y0 + 3.6)
     top = y0 + TOP_END
     canvas.box("met3", trim_field.INPUT_X - 0.17, y0, trim_field.INPUT_X + 0.17, top)
     canvas.label("met3", "RBL", trim_field.INPUT_X, top - 0.2)
+    canvas.label("met1", "VDD", 0.3, vdd_y)
+    canvas.label("met1", "VSS", 0.3, vss_y)
 
 
 def build():
@@ -95,7 +105,7 @@ def build():
     centre = band_bottom + band_height / 2
     xr = db.DCplxTrans(db.DVector(0, band_bottom + band_height))
     turn = db.DCplxTrans(1, 180, False, db.DVector(WIDTH, 2 * centre))
-    trim_field.draw_field(canvas, xr)
+    trim_field.draw_field(canvas, xr, through=["VDD", "VSS"])
     trim_field.draw_field(canvas, turn * xr, XT_TRACKS, THROUGH, trim_field.HEIGHT - 1.0)
     canvas.trans = db.DCplxTrans()
     bitline_end(canvas, band_bottom + band_height + trim_field.HEIGHT)
@@ -208,12 +218,13 @@ def threshold_end(canvas):
         canvas.box("met3", 0.0, y - 0.15, WIDTH, y + 0.15)
         canvas.label("met3", net, 0.2, y)
 
-    # TH pad, bottom plate to the VSS line under it
+    # TH pad, bottom plate down to XTR's VSS rail
     pad_y = BOTTOM_END - 0.34 - TH_PAD
     mim(canvas, 0.6, pad_y, TH_PAD, TH_PAD)
-    vss = track["VSS"]
-    canvas.box("met3", vss - 0.3, pad_y - 0.65, vss + 0.3, pad_y)
-    via2(canvas, vss, pad_y - 0.4)
+    canvas.box("met3", 4.0, pad_y - 0.65, 4.6, pad_y)
+    via2(canvas, 4.3, pad_y - 0.4)
+    canvas.box("met2", 4.23, DUMMY_VSS, 4.37, pad_y - 0.4)
+    via1(canvas, 4.3, DUMMY_VSS)
 
     # XTHS and XTHD share TH: strips VDD, TH, VREF under gates VDD and THB
     left, bottom = TH_SWITCH

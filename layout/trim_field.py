@@ -35,10 +35,12 @@ TAB_X = 4.6  # via stack from the M plate down to the M bar
 SMALL_CELL_Y = 8.0  # bit 0's cell, above bit 1's
 
 # CORRIDOR
-# met2 lines 0.34 um apart, none under the X spine. These are the XR field's; the XT field is the
-# same drawing turned about the band's centre, so there its lines read 14 - x.
-TRACKS = {"VDD": 5.54, "EN0": 5.88, "EN1": 6.22, "NR": 6.56, "EN2": 7.44, "EN3": 7.78, "EN4": 8.12,
-          "EN5": 8.46, "VSS": 8.8}
+# met2 lines 0.34 um apart, none under the X spine. NR floats with the off units through every
+# decision, so it keeps to the corridor's edge beside VSS. These are the XR field's lines; the XT
+# field is the same drawing turned about the band's centre, so there its lines read 14 - x, and Q
+# passes it on the free track at 8.8.
+TRACKS = {"NR": 5.2, "VSS": 5.54, "VDD": 5.88, "EN0": 6.22, "EN1": 6.56, "EN2": 7.44, "EN3": 7.78,
+          "EN4": 8.12, "EN5": 8.46}
 INPUT_X = 5.9  # RBL in met3
 SPINE_WIDTH = 0.3
 STRAP_WIDTH = 0.5
@@ -199,6 +201,6 @@ def small_bits(canvas, right, field, base, tracks, reach, local):
     cell(canvas, top, 1, 0.42, local(tracks["EN0"], "right"), local(tracks["NR"], "right"), top + M_Y)
     reach["EN0"] = max(reach["EN0"], top + GATE_Y)
     canvas.trans = field
-    rails(canvas, top, tracks["VDD"] - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
+    rails(canvas, top, min(tracks["VDD"], tracks["VSS"]) - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
     for net in ("VSS", "VDD", "NR"):
         reach[net] = max(reach[net], top + VDD_Y)
