@@ -48,7 +48,7 @@ XPCH RBL PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XCAL RBL CALB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same device as the precharge, so the RBL sees the same turn-off charge
 * The bitline is padded so the latch's gate charge is a small share of each floating input. Its
 * fan-out from the array to the sense row carries about 20 fF, so the pad makes up the rest.
-XCPAD RBL VSS sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCPAD RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=6.14
 
 * THRESHOLD
 XTHS TH THB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the precharge device on the other input

@@ -35,10 +35,10 @@ N_TOP = -1.0
 XR_Y = 1.6
 OUTR_Y = 0.6  # OUTR crosses to the TH half in met2, OUTT at its image
 OUTT_X = 2.085
-RBL_X = 5.9
+RBL_X = 5.9  # over the top edge's VDD line, clear of the enable lines
 RBL_Y = 4.2
 SAE_X = 3.71  # SAE's stack and its riser to XNRR, between two p islands
-TAIL_CUT = True  # XTCUT under each tail half, gated by a NOR of OUTRB and OUTTB
+TAIL_CUT = False  # XTCUT under each tail half, gated by a NOR of OUTRB and OUTTB
 CUT_PAD_Y = -0.65
 CUT_X = 4.685
 CUT_Y = -2.445
@@ -52,7 +52,7 @@ LOGIC_P = 5.27
 TRACKS = {"OUTRB": 4.18, "OUTTB": 4.18, "QS": 4.56, "QSB": 4.94}
 TURN = 5.45
 LOGIC_LEFT = 1.95
-Q_LEFT = 8.655
+Q_LEFT = 8.975
 OUTRB_X = 1.75  # clear of the lanes
 OUTTB_X = 12.3
 
@@ -70,16 +70,21 @@ ISLAND_GAP = 0.27
 RESET_TAP = 5.77  # XNRR's own n tap, so that XNRT's well is tapped too
 
 # EDGES
-TD_X = {0: 5.88, 1: 6.22, 2: 7.44, 3: 7.78, 4: 8.12, 5: 8.46}
-TB_X = {0: 8.12, 1: 7.78, 2: 6.56, 3: 6.22, 4: 5.88, 5: 5.54}
-LANES = {5: 0.2, 4: 0.55, 3: 0.9, 2: 1.25, 1: 12.65, 0: 13.0}
-JOGS = {2: 1.65, 3: 2.3, 4: 2.95, 5: 3.6, 1: 2.0, 0: 1.5}  # met3 only above the fields' 1.5 um
-NRR_X = 6.56
-TOP_VDD = 5.54
-TOP_VSS = 8.8
-BOTTOM_VSS = 5.2
-BOTTOM_VDD = 8.46
-Q_X = 8.8
+TD_X = {0: 8.62, 1: 8.28, 2: 7.26, 3: 7.60, 4: 7.94, 5: 6.92}
+TB_X = {0: 5.38, 1: 5.72, 2: 6.74, 3: 6.40, 4: 6.06, 5: 7.08}
+LANES = {5: 0.15, 4: 0.5, 3: 0.9, 2: 1.25, 1: 12.65, 0: 13.0}
+# Each line's jog and its layer, lowest first. The met1 jogs to the right pass under and over
+# XNRT's SAE stack and VDD link, and the two met3 jogs above the output latch's rail find their
+# neighbours gone.
+JOGS = {0: (0.35, "met1"), 2: (1.04, "met1"), 1: (1.4, "met1"), 3: (1.84, "met1"), 5: (2.5, "met3"),
+        4: (3.15, "met3")}
+NRR_X = 9.30
+TOP_VDD = 5.90
+TOP_VSS = 5.22
+BOTTOM_VSS = 8.78
+BOTTOM_VDD = 8.10
+Q_X = 9.12
+VDD_LINK = 1.75  # the bottom VDD line's link to the right edge, over T1B's jog
 LINKS = {"VDD": 13.4, "VSS": 13.75}  # both halves' rails joined up the right edge
 
 
@@ -369,7 +374,7 @@ def logic(canvas, vdd_rail):
         mcon(canvas, x, LOGIC_VSS)
     for x in supplies_p:
         li(canvas, x, LOGIC_P + 0.5, x, vdd_rail)
-        mcon(canvas, x, vdd_rail - 0.3)
+        mcon(canvas, x, vdd_rail)
     tap(canvas, "p", LOGIC_LEFT - 0.05, right + 0.05, LOGIC_VSS)
     canvas.box("met1", 0.0, LOGIC_VSS - RAIL / 2, WIDTH, LOGIC_VSS + RAIL / 2)
     n_widths = [SIZES[name] for name in ("XQDN", "XSN1", "XCUTN1", "XQN")]
@@ -473,6 +478,7 @@ def reset(canvas, base, centre, height):
     mcon(canvas, VDD_BAR, base + vdd)
     m1(canvas, VDD_BAR, base + vdd, TOP_VDD, base + vdd)
     via1_narrow(canvas, TOP_VDD, base + vdd)
+    canvas.box("met2", TOP_VDD - 0.07, base + vdd, TOP_VDD + 0.07, height)
     mcon(canvas, NRR_X, base + nrr)
     via1_narrow(canvas, NRR_X, base + nrr)
     canvas.box("met2", NRR_X - 0.07, base + nrr, NRR_X + 0.07, height)
@@ -502,12 +508,13 @@ def draw_band(canvas, bottom):
     canvas.trans = band
 
     # top edge supplies
-    canvas.box("met2", TOP_VDD - 0.07, centre + VDD_RAIL, TOP_VDD + 0.07, height)
-    via1_narrow(canvas, TOP_VDD, centre + VDD_RAIL)
+    # VDD leaves from XNRR's tap, above the RBL stack that stands on this line's place
     canvas.box("met2", TOP_VSS - 0.07, centre + VSS_RAIL, TOP_VSS + 0.07, height)
     via1_narrow(canvas, TOP_VSS, centre + VSS_RAIL)
-    m1(canvas, TOP_VSS, centre + CORE_HALF, VSS_BAR, centre + CORE_HALF, 0.26)
-    via1_narrow(canvas, TOP_VSS, centre + CORE_HALF)
+    # the drivers' VSS bar joins the core's rail in met2, over the VDD rail between them
+    m2(canvas, VSS_BAR, centre + VSS_RAIL, VSS_BAR, centre + CORE_HALF)
+    via1_narrow(canvas, VSS_BAR, centre + VSS_RAIL)
+    via1_narrow(canvas, VSS_BAR, centre + CORE_HALF)
 
     # output latch
     landing = logic(canvas, centre - VDD_RAIL)
@@ -529,12 +536,12 @@ def draw_band(canvas, bottom):
     # bottom edge and rail links
     canvas.box("met2", BOTTOM_VSS - 0.07, 0.0, BOTTOM_VSS + 0.07, LOGIC_VSS)
     via1_narrow(canvas, BOTTOM_VSS, LOGIC_VSS)
-    canvas.box("met2", BOTTOM_VDD - 0.07, 0.0, BOTTOM_VDD + 0.07, 1.0)
+    canvas.box("met2", BOTTOM_VDD - 0.07, 0.0, BOTTOM_VDD + 0.07, VDD_LINK)
     canvas.box("met2", Q_X - 0.07, 0.0, Q_X + 0.07, LOGIC_N + 0.3)
-    m1(canvas, BOTTOM_VDD, 0.3, LINKS["VDD"], 0.3)
+    m1(canvas, BOTTOM_VDD, VDD_LINK, LINKS["VDD"], VDD_LINK)
     for x in (BOTTOM_VDD, LINKS["VDD"]):
-        via1_narrow(canvas, x, 0.3)
-    m2(canvas, LINKS["VDD"], 0.3, LINKS["VDD"], centre + VDD_RAIL)
+        via1_narrow(canvas, x, VDD_LINK)
+    m2(canvas, LINKS["VDD"], VDD_LINK, LINKS["VDD"], centre + VDD_RAIL)
     m2(canvas, LINKS["VSS"], LOGIC_VSS, LINKS["VSS"], centre + VSS_RAIL)
     via1_narrow(canvas, LINKS["VSS"], LOGIC_VSS)
     for net, rail in (("VDD", VDD_RAIL), ("VSS", VSS_RAIL)):
@@ -542,13 +549,13 @@ def draw_band(canvas, bottom):
         via1_narrow(canvas, LINKS[net], centre + rail)
 
     # T0B to T5B up to the drivers' gates
-    for bit, jog in JOGS.items():
+    for bit, (jog, layer) in JOGS.items():
         x, lane = TB_X[bit], LANES[bit]
         canvas.box("met2", x - 0.07, 0.0, x + 0.07, jog)
-        if lane < AXIS:
-            m2(canvas, x, jog, x + 0.1, jog)
-            via2(canvas, x + 0.1, jog)
-            m3(canvas, lane, jog, x + 0.1, jog)
+        if layer == "met3":
+            m2(canvas, x, jog, x - 0.05, jog)
+            via2(canvas, x - 0.05, jog)
+            m3(canvas, lane, jog, x - 0.05, jog)
             via2(canvas, lane, jog)
         else:
             via1_narrow(canvas, x, jog)

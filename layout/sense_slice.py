@@ -16,19 +16,20 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "sense_slice.gds")
 # From the bottom: the threshold end, the XT field, the latch band, the XR field and the bitline end.
 # The XT field is the XR field turned about the band's centre, so their wiring matches.
 WIDTH = trim_field.WIDTH
-BOTTOM_END = 17.6
+BOTTOM_END = 17.9
 TOP_END = 8.4
 # The XT field's extra lines: the first driver stage's outputs and the supplies run its whole
 # height, and Q passes it on the free track.
 THROUGH = ["EN0", "EN1", "EN2", "EN3", "EN4", "EN5", "VDD", "VSS", "Q"]
-XT_TRACKS = dict(trim_field.TRACKS, Q=8.8)
+XT_TRACKS = dict(trim_field.TRACKS, Q=4.88)
 
 # BITLINE AND THRESHOLD ENDS
 # XPCH and XCAL share their RBL strip, as XTHS and XTHD share their TH strip. Row lines run in met2
 # at the bitline end and in met3 at the threshold end, where the XT field's lines pass down.
 SWITCH_LEFT = 1.0
+RAIL_END = 9.0  # the bitline end's VDD rail, short of the RBL pad; VSS reaches under its corner
 SWITCH_WIDTH = 2.0
-PAD = 4.9  # XCPAD
+PAD = (3.9, 6.14)  # XCPAD, narrow so that RBL passes 1.34 um clear of it
 TH_PAD = 6.13  # XCTH
 
 
@@ -44,22 +45,16 @@ def rail(canvas, kind, y):
 
 
 def bitline_end(canvas, y0):
-    """XPCH, XCAL and the RBL pad above the XR field, the rails next to the field so that its VDD and
-    VSS lines land on them, and the row lines along the top."""
-    vss_y, vdd_y = y0 + 0.5, y0 + 1.5
-    vss_x, vdd_x = trim_field.TRACKS["VSS"], trim_field.TRACKS["VDD"]
-    for kind, y in (("p", vss_y), ("n", vdd_y)):
-        tap(canvas, kind, 0.2, 8.0, y)
-        canvas.box("met1", 0.2, y - 0.165, 8.0, y + 0.165)
-        x = 0.45
-        while x < 7.8:
-            canvas.square("mcon", x, y, 0.17)
-            x += 0.6
-    canvas.box("nwell", 0.0, vdd_y - 0.5, 8.2, y0 + 5.0)
-    for x, y in ((vss_x, vss_y), (vdd_x, vdd_y)):
+    """XPCH, XCAL and the RBL pad above the XR field, with VDD and VSS rails in met1 next to the
+    field, where its lines land. The devices' nwell joins the last switch cell's, which taps it."""
+    vdd_y, vss_y = y0 + 0.5, y0 + 1.1
+    for net, y, end in (("VDD", vdd_y, RAIL_END), ("VSS", vss_y, RAIL_END + 1.2)):
+        canvas.box("met1", 0.2, y - 0.165, end, y + 0.165)
+        x = trim_field.TRACKS[net]
         canvas.box("met2", x - 0.07, y0, x + 0.07, y)
         via1(canvas, x, y)
-    canvas.box("met1", 8.0, vss_y - 0.165, 9.0, vss_y + 0.165)
+        canvas.label("met1", net, 0.3, y)
+    canvas.box("nwell", 0.0, y0 - 0.4, RAIL_END + 0.2, y0 + 5.0)
     lines = {"PCHB": y0 + 6.6, "CALB": y0 + 7.3, "VREF": y0 + 8.0}
     for net, y in lines.items():
         canvas.box("met2", 0.0, y - 0.1, WIDTH, y + 0.1)
@@ -78,24 +73,23 @@ def bitline_end(canvas, y0):
     wire(canvas, "met1", 0.5, y0 + 3.4, 0.5, lines["VREF"], 0.26)
     via1(canvas, 0.5, lines["VREF"])
     canvas.box("li", vdd_strip - 0.085, vdd_y, vdd_strip + 0.085, device.bottom + 0.2)
+    mcon(canvas, vdd_strip, vdd_y)
     mcon(canvas, rbl_x, y0 + 3.0)
     wire(canvas, "met1", rbl_x, y0 + 3.0, trim_field.INPUT_X, y0 + 3.0, 0.26)
     via1(canvas, trim_field.INPUT_X, y0 + 3.0)
     via2(canvas, trim_field.INPUT_X, y0 + 3.0)
 
     # RBL pad, its bottom plate down to the VSS rail
-    left = WIDTH - 0.6 - PAD
-    mim(canvas, left, y0 + 1.0, PAD, PAD)
-    canvas.box("met3", 8.4, vss_y - 0.2, 9.0, y0 + 1.0)
-    via1(canvas, 8.7, vss_y)
-    via2(canvas, 8.7, vss_y)
+    left = WIDTH - 0.4 - PAD[0]
+    mim(canvas, left, y0 + 1.6, PAD[0], PAD[1])
+    canvas.box("met3", left - 0.14, vss_y - 0.2, left + 0.4, y0 + 1.6)
+    via2(canvas, left + 0.1, vss_y)
+    via1(canvas, left + 0.1, vss_y)
     wire(canvas, "met4", trim_field.INPUT_X, y0 + 3.6, left + 0.5, y0 + 3.6, 0.5)
     via3(canvas, trim_field.INPUT_X, y0 + 3.6)
     top = y0 + TOP_END
     canvas.box("met3", trim_field.INPUT_X - 0.17, y0, trim_field.INPUT_X + 0.17, top)
     canvas.label("met3", "RBL", trim_field.INPUT_X, top - 0.2)
-    canvas.label("met1", "VDD", 0.3, vdd_y)
-    canvas.label("met1", "VSS", 0.3, vss_y)
 
 
 def build():
@@ -105,6 +99,7 @@ def build():
     centre = band_bottom + band_height / 2
     xr = db.DCplxTrans(db.DVector(0, band_bottom + band_height))
     turn = db.DCplxTrans(1, 180, False, db.DVector(WIDTH, 2 * centre))
+    canvas.label("met4", "SAE", 0.2, centre)
     trim_field.draw_field(canvas, xr, through=["VDD", "VSS"])
     trim_field.draw_field(canvas, turn * xr, XT_TRACKS, THROUGH, trim_field.HEIGHT - 1.0)
     canvas.trans = db.DCplxTrans()
@@ -121,15 +116,15 @@ def build():
 # XTHS and XTHD beside the TH pad. TH runs in met4 from the XT field's input to all of them.
 INVERTERS = [  # bit, n finger, p finger, fingers, length, left edge
     (5, 0.84, 1.68, 8, 0.15, 0.5),
-    (4, 0.84, 1.68, 4, 0.15, 4.63),
+    (4, 0.84, 1.68, 4, 0.15, 4.625),  # its riser on T4B's line
     (3, 0.84, 1.68, 2, 0.15, 7.04),
-    (2, 0.84, 1.68, 1, 0.15, 9.2),
-    (1, 0.42, 0.84, 1, 0.15, 10.32),
-    (0, 0.42, 0.84, 1, 0.3, 11.44),
+    (2, 0.84, 1.68, 1, 0.15, 9.5),
+    (1, 0.42, 0.84, 1, 0.15, 10.62),
+    (0, 0.42, 0.84, 1, 0.3, 11.74),
 ]
 DRIVE_VSS, DRIVE_N, DRIVE_GATE, DRIVE_P, DRIVE_OUT, DRIVE_VDD = 0.6, 1.08, 2.22, 2.55, 2.95, 4.71
 DRIVE_NWELL = (2.26, 5.1)
-JOG_Y = {4: 6.9, 3: 7.4, 1: 7.9, 5: 8.4, 2: 8.9, 0: 9.4}  # each line's jog, ordered so risers pass clear
+JOG_Y = {5: 6.9, 3: 7.4, 2: 7.9, 1: 8.4, 0: 8.9, 4: 9.4}  # each line's jog, 0.5 um apart so no two vias meet
 DUMMY_VSS, DUMMY_N, DUMMY_FINGERS = 5.65, 6.125, 16
 TH_RAIL = 10.0  # TH in met4
 LINES = {"VREF": 8.75, "THB": 9.45}  # met3, 1.34 um under the TH pad
@@ -172,6 +167,7 @@ def threshold_end(canvas):
         line = track["EN%d" % bit]
         jog = JOG_Y[bit]
         canvas.box("met2", riser - 0.07, DRIVE_OUT, riser + 0.07, jog)
+        canvas.box("met2", line - 0.07, jog, line + 0.07, BOTTOM_END)
         if abs(riser - line) < 0.6:
             wire(canvas, "met2", riser, jog, line, jog, 0.14)
         else:
@@ -219,7 +215,7 @@ def threshold_end(canvas):
         canvas.label("met3", net, 0.2, y)
 
     # TH pad, bottom plate down to XTR's VSS rail
-    pad_y = BOTTOM_END - 0.34 - TH_PAD
+    pad_y = BOTTOM_END - 0.64 - TH_PAD  # 1.34 um under the via where TH leaves the XT field
     mim(canvas, 0.6, pad_y, TH_PAD, TH_PAD)
     canvas.box("met3", 4.0, pad_y - 0.65, 4.6, pad_y)
     via2(canvas, 4.3, pad_y - 0.4)

@@ -8,10 +8,9 @@ from shapes import Fingers, gate_contact, mcon, mim, tap, via1, via2, via3, wire
 # groups' M plate. A unit is XCA on X and XCB beside it on one H plate, and XCC on the group's M
 # plate, with G joining the tops of XCB and XCC in met4. X sheets cover the XCA rows of two periods.
 WIDTH = 14.0
-AXIS = WIDTH / 2
 COLUMNS = [0.74, 3.22]  # capm left edges of the left group; the right group mirrors them
 PERIOD = 12.96
-MARGIN = 0.3
+MARGIN = 0.9  # the band keeps its met3 0.45 um inside its edge
 CA, CB, CC = 0.0, 1.84, 4.32  # lower row, from the period's base; the upper row mirrors them
 UPPER = PERIOD - 2.48  # the upper row's XCA
 PERIODS = [5, 5, 5, 5, 4, 4, 3, None]  # from the latch out; None is the small bits' period
@@ -19,10 +18,11 @@ HEIGHT = MARGIN + (len(PERIODS) - 1) * PERIOD + UPPER + 1.0 + 1.5
 
 # SWITCH CELLS
 # XS under XO on shared gates, sources on the outer strips and M between them. Both groups' cells
-# of a period share its tap rails across the corridor. Levels are from the cell's bottom, and a
-# 0.42 um cell keeps the 0.84 um cell's rails and bars.
+# of a period share its tap rails across the corridor. The M plate drops to the cell's M bar
+# between its two MIM rows, clear of the corridor. Levels are from the cell's bottom, and a 0.42 um
+# cell keeps the 0.84 um cell's rails and bars.
 CELL_LEFT = 4.95
-CELL_Y = 3.7
+PLATE_VIA = (4.0, 5.74)  # in the left group's plate, between its XCC rows
 VSS_Y = 0.205
 N_BOTTOM = 0.68
 GATE_Y = 1.82
@@ -31,18 +31,21 @@ VDD_Y = 3.465
 NWELL = (1.86, 3.85)
 M_Y = N_BOTTOM + 0.21
 NR_Y = P_BOTTOM + 0.21
-TAB_X = 4.6  # via stack from the M plate down to the M bar
-SMALL_CELL_Y = 8.0  # bit 0's cell, above bit 1's
+CELL_Y = PLATE_VIA[1] - M_Y
+SMALL_CELL_Y = CELL_Y + 4.1  # bit 0's cell, above bit 1's
+SMALL_VIA = (1.24, 6.8)  # bit 0's plate, over the outer column's free upper place
 
 # CORRIDOR
-# met2 lines 0.34 um apart, none under the X spine. NR floats with the off units through every
-# decision, so it keeps to the corridor's edge beside VSS. These are the XR field's lines; the XT
-# field is the same drawing turned about the band's centre, so there its lines read 14 - x, and Q
-# passes it on the free track at 8.8.
-TRACKS = {"NR": 5.2, "VSS": 5.54, "VDD": 5.88, "EN0": 6.22, "EN1": 6.56, "EN2": 7.44, "EN3": 7.78,
-          "EN4": 8.12, "EN5": 8.46}
-INPUT_X = 5.9  # RBL in met3
-SPINE_WIDTH = 0.3
+# met2 lines 0.34 um apart. NR floats with the off units in every decision, so it keeps to the
+# corridor's edge with a free track beside it. The input runs in met3 over VDD, clear of the
+# enable lines, because a code change coupled onto it would reach VREF through the restore. These
+# are the XR field's lines; the XT field is the same drawing turned about the band's centre, so
+# there its lines read 14 - x, and Q passes it on the track beyond VSS.
+TRACKS = {"VSS": 5.22, "VDD": 5.90, "EN5": 6.92, "EN2": 7.26, "EN3": 7.60, "EN4": 7.94, "EN1": 8.28,
+          "EN0": 8.62, "NR": 9.30}  # EN2 short of the small bits' cell, which bit 2's gate bar must not reach
+INPUT_X = 5.9
+BAND_X = 7.0  # where the band takes X
+SPINE_X = 0.25  # X climbs the slice's edge, away from the corridor
 STRAP_WIDTH = 0.5
 
 MIRROR = db.DCplxTrans(1, 180, True, db.DVector(WIDTH, 0))
@@ -64,26 +67,20 @@ def unit(canvas, x, base, upper):
     wire(canvas, "met4", x + 0.5, at(CB) + 0.5, x + 0.5, at(CC) + 0.5, 0.33)
 
 
-def plate(canvas, columns, base, rows):
-    """XCC MIMs of one group on their M plate. rows picks the lower and upper row."""
+def plate(canvas, columns, base, rows, via):
+    """XCC MIMs of one group on their M plate, and the plate's via down to met1 at via."""
     for x in columns:
         for offset, present in zip((CC, UPPER - CC), rows):
             if present:
                 mim(canvas, x, base + offset, 1.0, 1.0, plate=False)
-    low = CC if rows[0] else UPPER - CC
-    high = UPPER - CC if rows[1] else CC
-    canvas.box("met3", min(columns) - 0.14, base + low - 0.14, max(columns) + 1.14, base + high + 1.14)
-
-
-def tab(canvas, y):
-    """met3 from the inner column's plate to the via stack at TAB_X."""
-    via1(canvas, TAB_X, y)
-    via2(canvas, TAB_X, y)
-    canvas.box("met3", TAB_X - 0.17, y - 0.17, COLUMNS[1] + 1.0, y + 0.17)
+    canvas.box("met3", min(columns) - 0.14, base + CC - 0.14, max(columns) + 1.14, base + UPPER - CC + 1.14)
+    x, y = via
+    via2(canvas, x, base + y)
+    via1(canvas, x, base + y)
 
 
 # SWITCH CELL
-def cell(canvas, bottom, fingers, width, en_x, nr_x, m_y):
+def cell(canvas, bottom, fingers, width, en_x, nr_x, m_x):
     """One group's XS and XO with its gate, M and NR bars. x are in the drawing's own frame."""
     n = Fingers(canvas, "n", CELL_LEFT, bottom + N_BOTTOM, width, 0.15, fingers + 1)
     p = Fingers(canvas, "p", CELL_LEFT, bottom + P_BOTTOM, width, 0.15, fingers + 1)
@@ -99,6 +96,7 @@ def cell(canvas, bottom, fingers, width, en_x, nr_x, m_y):
     via1(canvas, en_x, gate_y)
 
     # M on the odd strips, VSS and NR on the even ones
+    m_y = bottom + M_Y
     for index, x in enumerate(n.strips):
         if index % 2:
             canvas.box("li", x - 0.085, n.contacts[index][0] - 0.165, x + 0.085, p.contacts[index][-1] + 0.165)
@@ -106,7 +104,7 @@ def cell(canvas, bottom, fingers, width, en_x, nr_x, m_y):
         else:
             canvas.box("li", x - 0.085, bottom + VSS_Y, x + 0.085, n.contacts[index][-1] + 0.165)
             mcon(canvas, x, bottom + NR_Y)
-    wire(canvas, "met1", TAB_X, m_y, n.strips[1::2][-1], m_y, 0.26)
+    wire(canvas, "met1", m_x, m_y, n.strips[1::2][-1], m_y, 0.26)
     evens = n.strips[0::2] + [nr_x]
     wire(canvas, "met1", min(evens), bottom + NR_Y, max(evens), bottom + NR_Y, 0.26)
     via1(canvas, nr_x, bottom + NR_Y)
@@ -142,21 +140,19 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
             small = bit is None and side == "right"
             for x in COLUMNS:
                 for upper in (False, True):
-                    if not (small and x == COLUMNS[1] and not upper):
+                    if not (small and x == COLUMNS[0] and upper):
                         unit(canvas, x, base, upper)
             if small:
+                small_bits(canvas, base, tracks, reach, local)
                 continue
             en = "EN%d" % (2 if bit is None else bit)
-            plate(canvas, COLUMNS, base, (True, True))
-            tab(canvas, bottom + M_Y)
-            cell(canvas, bottom, 2, 0.84, local(tracks[en], side), local(tracks["NR"], side), bottom + M_Y)
+            plate(canvas, COLUMNS, base, (True, True), PLATE_VIA)
+            cell(canvas, bottom, 2, 0.84, local(tracks[en], side), local(tracks["NR"], side), PLATE_VIA[0])
             reach[en] = max(reach[en], bottom + GATE_Y)
-        if bit is None:
-            small_bits(canvas, sides["right"], field, base, tracks, reach, local)
         for net in ("VSS", "VDD", "NR"):
             reach[net] = max(reach[net], bottom + VDD_Y)
 
-    # X sheets over the XCA rows, strapped across the corridor to the spine
+    # X sheets over the XCA rows, strapped across the corridor and joined up the slice's edge
     canvas.trans = field
     lows = [base_of(0)] + [base_of(index) - 2.48 for index in range(1, len(PERIODS))]
     highs = [base_of(index) + 1.0 for index in range(len(PERIODS))]
@@ -164,43 +160,47 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
     highs.append(lows[-1] + 1.0)
     inner = COLUMNS[1] + 1.0
     for low, high in zip(lows, highs):
-        canvas.box("met4", COLUMNS[0], low, inner, high)
+        canvas.box("met4", SPINE_X - 0.15, low, inner, high)
         canvas.box("met4", WIDTH - inner, low, WIDTH - COLUMNS[0], high)
         wire(canvas, "met4", inner, (low + high) / 2, WIDTH - inner, (low + high) / 2, STRAP_WIDTH)
-    canvas.box("met4", AXIS - SPINE_WIDTH / 2, 0.0, AXIS + SPINE_WIDTH / 2, (lows[-1] + highs[-1]) / 2)
+    middle = [(low + high) / 2 for low, high in zip(lows, highs)]
+    canvas.box("met4", SPINE_X - 0.15, middle[0], SPINE_X + 0.15, middle[-1])
+    wire(canvas, "met4", BAND_X, 0.0, BAND_X, middle[0], 0.3)
 
-    # corridor lines and the input
+    # corridor lines
     for net, x in tracks.items():
         top = HEIGHT if net in through else reach.get(net, 0.0) + 0.16
         canvas.box("met2", x - 0.07, 0.0, x + 0.07, top)
+
+    # the input
     canvas.box("met3", INPUT_X - 0.17, 0.0, INPUT_X + 0.17, input_end)
     if input_end < HEIGHT:
         via3(canvas, INPUT_X, input_end)
         wire(canvas, "met4", INPUT_X, input_end, INPUT_X, HEIGHT, 0.3)
 
 
-def small_bits(canvas, right, field, base, tracks, reach, local):
-    """Bit 1 on the right's outer column, bit 0 on its inner column's upper row. Bit 1's plate reaches
-    the corridor through the inner column's free lower place, under a strip that keeps 1.34 um from
-    bit 0's MIM. Bit 0's cell stands above bit 1's, on rails of its own."""
+def small_bits(canvas, base, tracks, reach, local):
+    """Bit 1 on the right's inner column, bit 0 on its outer column's lower row, drawn in the right's
+    own frame. Bit 0's plate reaches over the outer column's free upper place, drops to met2 there
+    and passes under bit 1's plate to the corridor. Bit 0's cell stands above bit 1's, on rails of
+    its own. Bit 2 takes the left, so its gate bar and bit 1's run to their lines without crossing."""
     bottom = base + CELL_Y
-    canvas.trans = right
     outer, inner = COLUMNS
-    plate(canvas, [outer], base, (True, True))
-    strip_top = base + UPPER - CC - 1.34
-    canvas.box("met3", outer + 1.0, base + CC - 0.14, TAB_X + 0.17, strip_top)
-    tab(canvas, bottom + M_Y)
-    cell(canvas, bottom, 2, 0.42, local(tracks["EN1"], "right"), local(tracks["NR"], "right"), bottom + M_Y)
+    plate(canvas, [inner], base, (True, True), PLATE_VIA)
+    cell(canvas, bottom, 2, 0.42, local(tracks["EN1"], "right"), local(tracks["NR"], "right"), PLATE_VIA[0])
     reach["EN1"] = max(reach["EN1"], bottom + GATE_Y)
 
-    plate(canvas, [inner], base, (False, True))
+    plate(canvas, [outer], base, (True, False), SMALL_VIA)
     top = base + SMALL_CELL_Y
-    link_y = base + UPPER - CC + 0.5
-    tab(canvas, link_y)
-    wire(canvas, "met1", TAB_X, link_y, TAB_X, top + M_Y, 0.26)
-    cell(canvas, top, 1, 0.42, local(tracks["EN0"], "right"), local(tracks["NR"], "right"), top + M_Y)
+    link = PLATE_VIA[0] + 0.3
+    wire(canvas, "met2", SMALL_VIA[0], base + SMALL_VIA[1], link, base + SMALL_VIA[1], 0.14)
+    via1(canvas, link, base + SMALL_VIA[1])
+    wire(canvas, "met1", link, base + SMALL_VIA[1], link, top + M_Y, 0.14)
+    cell(canvas, top, 1, 0.42, local(tracks["EN0"], "right"), local(tracks["NR"], "right"), link)
     reach["EN0"] = max(reach["EN0"], top + GATE_Y)
-    canvas.trans = field
+    trans = canvas.trans
+    canvas.trans = trans * MIRROR
     rails(canvas, top, min(tracks["VDD"], tracks["VSS"]) - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
+    canvas.trans = trans
     for net in ("VSS", "VDD", "NR"):
         reach[net] = max(reach[net], top + VDD_Y)
