@@ -70,8 +70,8 @@ ISLAND_GAP = 0.27
 RESET_TAP = 5.77  # XNRR's own n tap, so that XNRT's well is tapped too
 
 # EDGES
-TD_X = {0: 8.62, 1: 8.28, 2: 7.26, 3: 7.60, 4: 7.94, 5: 6.92}
-TB_X = {0: 5.38, 1: 5.72, 2: 6.74, 3: 6.40, 4: 6.06, 5: 7.08}
+TD_X = {0: 6.58, 1: 8.28, 2: 7.26, 3: 7.60, 4: 7.94, 5: 6.92}
+TB_X = {0: 7.42, 1: 5.72, 2: 6.74, 3: 6.40, 4: 6.06, 5: 7.08}
 LANES = {5: 0.15, 4: 0.5, 3: 0.9, 2: 1.25, 1: 12.65, 0: 13.0}
 # Each line's jog and its layer, lowest first. The met1 jogs to the right pass under and over
 # XNRT's SAE stack and VDD link, and the two met3 jogs above the output latch's rail find their

@@ -36,14 +36,16 @@ SMALL_CELL_Y = CELL_Y + 4.1  # bit 0's cell, above bit 1's
 SMALL_VIA = (1.24, 6.8)  # bit 0's plate, over the outer column's free upper place
 
 # CORRIDOR
-# met2 lines 0.34 um apart. NR floats with the off units in every decision, so it keeps to the
-# corridor's edge with a free track beside it. The input runs in met3 over VDD, clear of the
-# enable lines, because a code change coupled onto it would reach VREF through the restore. These
-# are the XR field's lines; the XT field is the same drawing turned about the band's centre, so
-# there its lines read 14 - x, and Q passes it on the track beyond VSS.
-TRACKS = {"VSS": 5.22, "VDD": 5.90, "EN5": 6.92, "EN2": 7.26, "EN3": 7.60, "EN4": 7.94, "EN1": 8.28,
-          "EN0": 8.62, "NR": 9.30}  # EN2 short of the small bits' cell, which bit 2's gate bar must not reach
+# met2 lines 0.34 um apart. The input runs in met3 over VDD between two VSS shields, clear of the
+# enable lines, because a code change or a decision coupled onto it would reach VREF through the
+# restore and be remembered there. NR floats with the off units in every decision, so it keeps
+# to the corridor's edge with two free tracks beside it. These are the XR field's lines; the XT
+# field is the same drawing turned about the band's centre, so there its lines read 14 - x, and Q
+# passes it beside VSS.
+TRACKS = {"VSS": 5.22, "SHIELD": 5.56, "VDD": 5.90, "GUARD": 6.24, "EN0": 6.58, "EN5": 6.92, "EN2": 7.26,
+          "EN3": 7.60, "EN4": 7.94, "EN1": 8.28, "NR": 9.30}  # EN2 short of the small bits' cell
 INPUT_X = 5.9
+GROUNDS = ("VSS", "SHIELD", "GUARD")
 BAND_X = 7.0  # where the band takes X
 SPINE_X = 0.25  # X climbs the slice's edge, away from the corridor
 STRAP_WIDTH = 0.5
@@ -115,9 +117,14 @@ def rails(canvas, bottom, left, right, tracks):
     tap(canvas, "p", left, right, bottom + VSS_Y)
     tap(canvas, "n", left, right, bottom + VDD_Y)
     canvas.box("nwell", left - 0.2, bottom + NWELL[0], right + 0.2, bottom + NWELL[1])
-    for net, level in (("VSS", VSS_Y), ("VDD", VDD_Y)):
-        mcon(canvas, tracks[net], bottom + level)
-        via1(canvas, tracks[net], bottom + level)
+    mcon(canvas, tracks["VDD"], bottom + VDD_Y)
+    via1(canvas, tracks["VDD"], bottom + VDD_Y)
+    mcon(canvas, tracks["VSS"], bottom + VSS_Y)
+    grounds = [tracks[net] for net in GROUNDS]
+    wire(canvas, "met1", min(grounds), bottom + VSS_Y, max(grounds), bottom + VSS_Y, 0.26)
+    for x in grounds:
+        via1(canvas, x, bottom + VSS_Y)
+    canvas.box("met2", tracks["VSS"], bottom + VSS_Y - 0.16, tracks["SHIELD"], bottom + VSS_Y + 0.16)
 
 
 # FIELD
@@ -149,7 +156,7 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
             plate(canvas, COLUMNS, base, (True, True), PLATE_VIA)
             cell(canvas, bottom, 2, 0.84, local(tracks[en], side), local(tracks["NR"], side), PLATE_VIA[0])
             reach[en] = max(reach[en], bottom + GATE_Y)
-        for net in ("VSS", "VDD", "NR"):
+        for net in GROUNDS + ("VDD", "NR"):
             reach[net] = max(reach[net], bottom + VDD_Y)
 
     # X sheets over the XCA rows, strapped across the corridor and joined up the slice's edge
@@ -202,5 +209,5 @@ def small_bits(canvas, base, tracks, reach, local):
     canvas.trans = trans * MIRROR
     rails(canvas, top, min(tracks["VDD"], tracks["VSS"]) - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
     canvas.trans = trans
-    for net in ("VSS", "VDD", "NR"):
+    for net in GROUNDS + ("VDD", "NR"):
         reach[net] = max(reach[net], top + VDD_Y)
