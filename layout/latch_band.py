@@ -70,14 +70,14 @@ ISLAND_GAP = 0.27
 RESET_TAP = 5.77  # XNRR's own n tap, so that XNRT's well is tapped too
 
 # EDGES
-TD_X = {0: 6.58, 1: 8.28, 2: 7.26, 3: 7.60, 4: 7.94, 5: 6.92}
-TB_X = {0: 7.42, 1: 5.72, 2: 6.74, 3: 6.40, 4: 6.06, 5: 7.08}
-LANES = {5: 0.15, 4: 0.5, 3: 0.9, 2: 1.25, 1: 12.65, 0: 13.0}
+TD_X = {0: 8.62, 1: 7.94, 2: 7.26, 3: 6.92, 4: 7.60, 5: 8.28}
+TB_X = {0: 5.38, 1: 6.06, 2: 6.74, 3: 7.08, 4: 6.40, 5: 5.72}
+LANES = {5: 0.15, 4: 0.55, 2: 0.95, 3: 1.35, 1: 12.65, 0: 13.0}
 # Each line's jog and its layer, lowest first. The met1 jogs to the right pass under and over
 # XNRT's SAE stack and VDD link, and the two met3 jogs above the output latch's rail find their
 # neighbours gone.
-JOGS = {0: (0.35, "met1"), 2: (1.04, "met1"), 1: (1.4, "met1"), 3: (1.84, "met1"), 5: (2.5, "met3"),
-        4: (3.15, "met3")}
+JOGS = {0: (0.35, "met1"), 2: (1.04, "met1"), 1: (1.4, "met1"), 4: (1.84, "met1"), 5: (2.5, "met3"),
+        3: (3.15, "met3")}
 NRR_X = 9.30
 TOP_VDD = 5.90
 TOP_VSS = 5.22
@@ -451,7 +451,7 @@ def drivers(canvas, base, top):
     # lanes and edge lines
     for bit, (x, y) in pads.items():
         mcon(canvas, x, y)
-        m1(canvas, x, y, LANES[bit], y)
+        m1(canvas, x, y, LANES[bit], y, 0.26)
         via1_narrow(canvas, LANES[bit], y)
     for bit, levels in drains.items():
         for y in levels:

@@ -124,7 +124,7 @@ INVERTERS = [  # bit, n finger, p finger, fingers, length, left edge
 ]
 DRIVE_VSS, DRIVE_N, DRIVE_GATE, DRIVE_P, DRIVE_OUT, DRIVE_VDD = 0.6, 1.08, 2.22, 2.55, 2.95, 4.71
 DRIVE_NWELL = (2.26, 5.1)
-JOG_Y = {5: 6.9, 3: 7.4, 0: 7.9, 2: 8.4, 1: 8.9, 4: 9.4}  # each line's jog, 0.5 um apart so no two vias meet
+JOG_Y = {5: 6.9, 4: 7.4, 3: 7.9, 2: 8.4, 1: 8.9, 0: 9.4}  # each line's jog, 0.5 um apart so no two vias meet
 DUMMY_VSS, DUMMY_N, DUMMY_FINGERS = 5.65, 6.125, 16
 TH_RAIL = 10.0  # TH in met4
 LINES = {"VREF": 8.75, "THB": 9.45}  # met3, 1.34 um under the TH pad

@@ -36,14 +36,14 @@ SMALL_CELL_Y = CELL_Y + 4.1  # bit 0's cell, above bit 1's
 SMALL_VIA = (1.24, 6.8)  # bit 0's plate, over the outer column's free upper place
 
 # CORRIDOR
-# met2 lines 0.34 um apart. The input runs in met3 over VDD between two VSS shields, clear of the
-# enable lines, because a code change or a decision coupled onto it would reach VREF through the
-# restore and be remembered there. NR floats with the off units in every decision, so it keeps
+# met2 lines 0.34 um apart. The input runs in met3 over VDD among static lines, a track clear of
+# the enable lines, because a code change coupled onto it reaches VREF through the restore and
+# is still there at the next decision. NR floats with the off units in every decision, so it keeps
 # to the corridor's edge with two free tracks beside it. These are the XR field's lines; the XT
 # field is the same drawing turned about the band's centre, so there its lines read 14 - x, and Q
 # passes it beside VSS.
-TRACKS = {"VSS": 5.22, "SHIELD": 5.56, "VDD": 5.90, "GUARD": 6.24, "EN0": 6.58, "EN5": 6.92, "EN2": 7.26,
-          "EN3": 7.60, "EN4": 7.94, "EN1": 8.28, "NR": 9.30}  # EN2 short of the small bits' cell
+TRACKS = {"VSS": 5.22, "SHIELD": 5.56, "VDD": 5.90, "GUARD": 6.24, "SUPPLY": 6.58, "EN3": 6.92, "EN2": 7.26,
+          "EN4": 7.60, "EN1": 7.94, "EN5": 8.28, "EN0": 8.62, "NR": 9.30}  # EN2 short of the small bits' cell
 INPUT_X = 5.9
 GROUNDS = ("VSS", "SHIELD", "GUARD")
 BAND_X = 7.0  # where the band takes X
@@ -118,7 +118,8 @@ def rails(canvas, bottom, left, right, tracks):
     tap(canvas, "n", left, right, bottom + VDD_Y)
     canvas.box("nwell", left - 0.2, bottom + NWELL[0], right + 0.2, bottom + NWELL[1])
     mcon(canvas, tracks["VDD"], bottom + VDD_Y)
-    via1(canvas, tracks["VDD"], bottom + VDD_Y)
+    for net in ("VDD", "SUPPLY"):
+        via1(canvas, tracks[net], bottom + VDD_Y)
     mcon(canvas, tracks["VSS"], bottom + VSS_Y)
     grounds = [tracks[net] for net in GROUNDS]
     wire(canvas, "met1", min(grounds), bottom + VSS_Y, max(grounds), bottom + VSS_Y, 0.26)
@@ -156,7 +157,7 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
             plate(canvas, COLUMNS, base, (True, True), PLATE_VIA)
             cell(canvas, bottom, 2, 0.84, local(tracks[en], side), local(tracks["NR"], side), PLATE_VIA[0])
             reach[en] = max(reach[en], bottom + GATE_Y)
-        for net in GROUNDS + ("VDD", "NR"):
+        for net in GROUNDS + ("VDD", "SUPPLY", "NR"):
             reach[net] = max(reach[net], bottom + VDD_Y)
 
     # X sheets over the XCA rows, strapped across the corridor and joined up the slice's edge
@@ -209,5 +210,5 @@ def small_bits(canvas, base, tracks, reach, local):
     canvas.trans = trans * MIRROR
     rails(canvas, top, min(tracks["VDD"], tracks["VSS"]) - 0.2, WIDTH - CELL_LEFT + 0.2, tracks)
     canvas.trans = trans
-    for net in GROUNDS + ("VDD", "NR"):
+    for net in GROUNDS + ("VDD", "SUPPLY", "NR"):
         reach[net] = max(reach[net], top + VDD_Y)
