@@ -118,6 +118,7 @@ def rails(canvas, bottom, left, right, tracks):
     tap(canvas, "n", left, right, bottom + VDD_Y)
     canvas.box("nwell", left - 0.2, bottom + NWELL[0], right + 0.2, bottom + NWELL[1])
     mcon(canvas, tracks["VDD"], bottom + VDD_Y)
+    wire(canvas, "met1", tracks["VDD"], bottom + VDD_Y, tracks["SUPPLY"], bottom + VDD_Y, 0.26)
     for net in ("VDD", "SUPPLY"):
         via1(canvas, tracks[net], bottom + VDD_Y)
     mcon(canvas, tracks["VSS"], bottom + VSS_Y)
