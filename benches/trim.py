@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ridge_sense import sense_deck, trip  # noqa: E402
 
-CYCLES_EACH = 14
+CYCLES_EACH = 16  # a search narrows to 1 mV in 14 at most corners; TH carries about 0.6 mV of the last decision
 
 
 def read(vdd, header, netlist, folder):
@@ -49,8 +49,7 @@ def main():
     control = sense_deck.start(vdd, tran_ns=sense_deck.PERIOD_NS * (3 + len(sense_deck.TRIM_SEARCHES) * (CYCLES_EACH + 2)))
     for code, predicted in sense_deck.TRIM_SEARCHES:
         control += sense_deck.set_code(vdd, code)
-        control += sense_deck.search(vdd, f"c{code}", predicted, width_mv=3.0, cycles=CYCLES_EACH, resolution_mv=0.3,
-                                      first_counts=True)
+        control += sense_deck.search(vdd, f"c{code}", predicted, width_mv=3.0, cycles=CYCLES_EACH, resolution_mv=0.3)
     deck = sense_deck.write_deck(folder, "trim", "trim span and step of the sense slice", header, netlist,
                                  sense_deck.circuit(), control)
     log = sense_deck.run_checked(deck, "trim")

@@ -246,21 +246,13 @@ def set_code(vdd, code):
     return "\n".join(lines) + "\n"
 
 
-def search(vdd, label, predicted, width_mv=6.0, cycles=10, resolution_mv=0.25, first_counts=False):
+def search(vdd, label, predicted, width_mv=6.0, cycles=10, resolution_mv=0.25):
     """Cycles that bracket the trip point, RBL minus threshold at the SAE instant where Q flips, then halve it.
 
     predicted is a control-language expression in volts, so it may use trips found earlier in the run.
-    The first cycle, at the prediction, also sets the push for zero difference; with first_counts its
-    decision is the first bound of the bracket as well.
+    The first cycle, at the prediction, only sets the push for zero difference: after a code change the
+    enable lines' step reaches TH, and VREF is still recovering from that cycle's restore at its decision.
     """
-    first = f"""if decision > 0.5
-  let one = dd
-  let push_one = push
-else
-  let zero = dd
-  let push_zero = push
-end
-""" if first_counts else ""
     return f"""let one = -1
 let zero = 1
 let push_one = 0
@@ -270,7 +262,7 @@ let step = {width_mv / 1000}
 let target = predicted
 let push = push_zero_dd - target/gain
 {read_cycle(vdd, label + "_warm")}let push_zero_dd = push + dd/gain
-{first}repeat {cycles}
+repeat {cycles}
   if one < -0.5
     if zero > 0.5
       let target = predicted - step
