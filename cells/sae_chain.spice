@@ -161,10 +161,10 @@ XSAGP2 SAEN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XSAGP3 SAEN PW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ SAE gate
 XSA1N SA1 SAEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper by about three
 XSA1P SA1 SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper by about three
-XSA2N SA2 SA1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ taper by about three
-XSA2P SA2 SA1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ taper by about three
-XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 16 latches and 448 um of wire, 420 fF
-XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 16 latches and 448 um of wire, 420 fF
+XSA2N SA2 SA1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ taper by about three
+XSA2P SA2 SA1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ taper by about three
+XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 16 latches and 224 um of wire, 220 fF, at the first cut's drive per fF: a faster SAE edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with the 10 um driver)
+XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ 16 latches and 224 um of wire, 220 fF, at the first cut's drive per fF: a faster SAE edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with the 10 um driver)
 
 * RWLEN
 XRWIN ENDB W14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

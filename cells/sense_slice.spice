@@ -245,13 +245,13 @@ XNR OUTR OUTT XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XNT OUTT OUTR XT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
 XPR OUTR OUTT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
 XPT OUTT OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
-XRXR XR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recharges 65 fF from VSS before the switches close
-XRXT XT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recharges 65 fF from VSS before the switches close
+XRXR XR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ resets the node within the cycle; 1 um still trims at ss_cold and 0.64 um breaks the 31 to 32 carry there, so 1.5 um leaves room for the drawn node's wiring
+XRXT XT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ resets the node within the cycle; 1 um still trims at ss_cold and 0.64 um breaks the 31 to 32 carry there, so 1.5 um leaves room for the drawn node's wiring
 * The tail is reset too. Left floating, it charges through the pair for nanoseconds after each
 * decision and drags both inputs while their switches try to restore them.
-XRTAIL TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the pair off while SAE is low
-XROUTR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output reset
-XROUTT OUTT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output reset
+XRTAIL TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pair off while SAE is low; 0.42 um still trims at ss_cold, so twice that
+XROUTR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output reset, minimum, since an output carries a few fF
+XROUTT OUTT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output reset, minimum, since an output carries a few fF
 
 * TRIM SWITCH DRIVERS
 * Each driver is sized with its bit's weight. The switches couple every decision's swing onto their
@@ -283,8 +283,8 @@ XD5P2 T5D T5B VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976
 
 * TRIM BANK
 * A set bit connects its units on the RBL side, a clear bit those on the threshold side.
-XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
-XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
+XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold; 0.84 um leaves a 13 mV step from code 0 to 1 at ss_cold
+XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold; 0.84 um leaves a 13 mV step from code 0 to 1 at ss_cold
 XBR0 XR T0D NRR VSS VDD sense_trim_1
 XBT0 XT T0B NRT VSS VDD sense_trim_1
 XBR1 XR T1D NRR VSS VDD sense_trim_2

@@ -15,7 +15,7 @@ STEP_END_NS = 2.9  # the step falls while precharge and the switches are on agai
 
 # each slice's input capacitance on the shared lines, from an AC run, for the other 15 slices,
 # and the 224 um sense row at 0.2 fF/um
-SLICE_PIN_FF = {"SAE": 20.6, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
+SLICE_PIN_FF = {"SAE": 10.9, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
 WIRE_FF = 44.8
 VREF_FF = 46.8
 # 40 um of column and the 98.75 um fan-out to the sense row
