@@ -21,30 +21,30 @@ XSD3N SAEB2 SAED1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XSD3P SAEB2 SAED1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay
 XSD4N SAED SAEB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three phase gates
 XSD4P SAED SAEB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three phase gates
-XPCGN1 PCHE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XPCGN2 PCHE CALL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XPCGN3 PCHE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XPCGP1 XPCGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate
-XPCGP2 XPCGM2 CALL XPCGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate
-XPCGP3 PCHE SAED XPCGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate
-XPCBN PCHB PCHE VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 16 precharge gates and 448 um of wire, 133 fF
-XPCBP PCHB PCHE VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 16 precharge gates and 448 um of wire, 133 fF
-XCAGN1 CALE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XCAGN2 CALE CALLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XCAGN3 CALE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate
-XCAGP1 XCAGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate
-XCAGP2 XCAGM2 CALLB XCAGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate
-XCAGP3 CALE SAED XCAGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate
-XCABN CALB CALE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 calibration gates and 448 um of wire, 111 fF
-XCABP CALB CALE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 calibration gates and 448 um of wire, 111 fF
-XTHGN1 THE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
-XTHGN2 THE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
-XTHGN3 THE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ phase gate, one input tied off to match the others
-XTHGP1 XTHGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.7308 pd=2.82 ps=5.62 $ phase gate, one input tied off to match the others
-XTHGP2 XTHGM2 SAED XTHGM1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.378 pd=2.82 ps=2.82 $ phase gate, one input tied off to match the others
-XTHGP3 THE VSS XTHGM2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.378 pd=5.62 ps=2.82 $ phase gate, one input tied off to match the others
-XTHBN THB THE VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 16 threshold gates and 448 um of wire, 133 fF
-XTHBP THB THE VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 16 threshold gates and 448 um of wire, 133 fF
+XPCGN1 PCHE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCGN2 PCHE CALL VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCGN3 PCHE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCGP1 XPCGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCGP2 XPCGM2 CALL XPCGM1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=1.98 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCGP3 PCHE SAED XPCGM2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer
+XPCBN PCHB PCHE VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 16 precharge gates and 224 um of wire, 88 fF, at the drive per fF that restored the inputs at ss_cold on the 448 um row
+XPCBP PCHB PCHE VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 16 precharge gates and 224 um of wire, 88 fF, at the drive per fF that restored the inputs at ss_cold on the 448 um row
+XCAGN1 CALE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XCAGN2 CALE CALLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XCAGN3 CALE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer
+XCAGP1 XCAGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ phase gate, two thirds of the 448 um row's with its buffer
+XCAGP2 XCAGM2 CALLB XCAGM1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=1.98 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer
+XCAGP3 CALE SAED XCAGM2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer
+XCABN CALB CALE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 calibration gates and 224 um of wire, 66 fF, at about the drive per fF that restored the inputs at ss_cold on the 448 um row
+XCABP CALB CALE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 calibration gates and 224 um of wire, 66 fF, at about the drive per fF that restored the inputs at ss_cold on the 448 um row
+XTHGN1 THE CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHGN2 THE SAED VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHGN3 THE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHGP1 XTHGM1 CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHGP2 XTHGM2 SAED XTHGM1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.252 pd=1.98 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHGP3 THE VSS XTHGM2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ phase gate, two thirds of the 448 um row's with its buffer, one input tied off to match the others
+XTHBN THB THE VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 16 threshold gates and 224 um of wire, 88 fF, at the drive per fF that restored the inputs at ss_cold on the 448 um row
+XTHBP THB THE VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 16 threshold gates and 224 um of wire, 88 fF, at the drive per fF that restored the inputs at ss_cold on the 448 um row
 
 * TRACKING DELAY
 * Each falling edge of the rising clock passes through two series NMOS of the read stack's size,
