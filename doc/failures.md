@@ -119,6 +119,12 @@ Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but miss
 - **Attempt 8, a cheaper SAE chain.** A chain with single read-stack copies, starved pulse stages and one shared phase node for the three switches drew 1.86 pJ a cycle instead of 2.52 pJ (read bench at tt). Its switches then opened and closed on different edges from the first cut's, and the inputs were no longer restored to the same level every cycle: during calibration at ss_cold the input difference drifted by 11 mV over 14 cycles, and the trimmed search ended 3.2 mV wide, with the pair-unit slice and with the three-MIM slice alike (offset bench at ss_cold, nominal sample). With the first cut's chain the same three-MIM slice trimmed to 1.52 mV there. Ending the wordline once the tracking copy has run out saved 0.7 V of bitline swing, but the latch's RBL-side node then discharged fully instead, so the slice energy hardly moved (613 to 602 fJ). Not kept; the first cut's chain stays.
 - **Attempt 9, three MIMs in series and a smaller pair (kept).** A unit of three 1 x 1 um MIMs in series has a third of the smallest MIM, so the node needs less capacitance for the same step. The span fell to 54 mV at sf_cold with the 6 um pair, so the pair went to two fingers of 1.75 um, which raises the trip shift per unit of imbalance. With 3 um the average step at ff_hot came to 3.27 mV and the largest carry to 4.04 mV. With 3.5 um: span 93.5, 84.2, 80.5 and 97.0 mV and largest step 3.64, 2.91, 2.80 and 3.24 mV at ff_hot, fs_hot, sf_cold and ss_cold (trim bench, first-cut chain), and 507 and 391 fJ a decision at tt (read bench). With the wire loads of the 448 um sense row and the switch buffers below, the macro at tt draws 2.95 mW: sense slices 1.69, SAE chain and its lines 0.62, write path 0.46, read decoder 0.10, ladder 0.04 and array 0.03 mW (`signoff run signoff/ridge_sense.toml`). That meets the 3.0 mW limit but not the 2.7 mW aimed for, and the sense row's long lines cost about 0.15 mW of it. A node reset of 2 um instead of 3 um stopped the code 3 search from converging at ss_cold and was not kept.
 - **Switch lines of the 448 um sense row.** With the slice drawn 28 um wide the 16 slices stand in one row, and the PCHB, THB and CALB lines grew from 55 to 133 fF. The first-cut buffers (1.5 and 3 um) then closed the switches too slowly at ss_cold, the inputs were not back at the same level every cycle, and the trim searches at codes 0, 1 and 7 ended about 2 mV wide. Fix: buffers of 3.6 and 7.2 um (3 and 6 um for CALB), which give a span of 94.1 mV and a largest step of 3.07 mV there (trim bench at ss_cold).
+- **Schematic levers for the drawn slice, the SAE pin by charge.** On the 224 um row the read bench at tt gave 507.1 and 390.9 fJ a decision and 2930 fJ a cycle for the chain, with each other slice's SAE pin taken as 20.6 fF. One slice's pin takes 15.9 fF of charge over a full SAE edge (a 0 V source in series with the pin, read bench at tt, both edges and both values), and an AC run in the restore phase, which reproduces the PCHB, CALB and THB figures exactly, gives 17.2 fF. With 15.9 fF the same circuit draws 520.8 and 392.0 fJ and 2697 fJ, its read-1 margin at tt falls from 364.6 to 342.1 mV because SAE comes 19 ps earlier, and the faster SAE edge bends the trim: the step from code 0 to 1 is 12.06 mV at ss_cold and the code 4 search at tt does not converge (trim bench, schematic). The figures below use each slice's own pin measured this way.
+- **Schematic levers for the drawn slice, tail ended at the decision (not kept).** A series NMOS in the tail, turned off by the NOR of OUTRB and OUTTB, on today's slice. Cut slowly (4.6 um under XTAIL, minimum NOR): 496 and 401 fJ a decision (read bench at tt), because both nodes are already at 0.2 to 0.4 V when the cut lands and the cut's own gate costs about what it saves; span 88.4 mV at tt and 86.1 mV at ss_cold (trim bench). With the pair at 2 x 1.25 um as well: 487 and 386 fJ, span 108.5 mV at tt, but a step of 9.51 mV from code 0 to 1 at ss_cold. Cut fast (2.3 um above XTAIL, NOR of 0.84 um, XOUTRP/XOUTTP at 1.26 um): 458 and 345 fJ, but the decision at tt slowed from 0.21 to 0.27 ns (read bench) and at ss_cold from 0.71 to 0.92 ns (slice_decision, schematic), and the steps went irregular (0.82 mV from code 0 to 1 at tt). With XTAIL at 3.5 um to win the speed back: 473 and 360 fJ, decision 0.24 ns at tt and 0.86 ns at ss_cold (slice_decision), span 88.0, 84.3, 88.0, 71.7 and 72.3 mV and largest step 3.12, 2.78, 3.76 (code 0 to 1), 2.39 and 2.56 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and an SAE pin of 17.5 fF instead of 15.9. The cut costs 5 to 15% of the span, which the drawn slice lacks, for about 7% of a decision's energy. Separate inverters for the NOR, so that the output latch's state cannot time the cut, left the same irregular steps; passing SAE to the tail's gate until the decision instead of a series device gave 477 and 387 fJ at 0.29 ns; a 1.5 um tail alone gave 473 and 388 fJ at 0.26 ns.
+- **Schematic levers for the drawn slice, smaller reset devices (kept).** XRXR and XRXT from 3 to 1.5 um, XRTAIL from 1.5 to 0.84 um, XROUTR and XROUTT from 0.84 to 0.42 um. The trim at ss_cold still held with 1 um node resets and a 0.42 um tail reset (span 99.7 mV, step 3.31 mV; 82.4 and 2.59 mV at sf_cold) and broke at 0.64 um (31 to 32 carry of -4.35 mV), so 1.5 um leaves room for the drawn node's wiring. XNRR and XNRT at 0.84 um left 13 mV from code 0 to 1 at ss_cold and stay at 1 um. The slice's SAE pin falls from 15.9 to 10.9 fF, the energy a decision only by 1 to 3%, since a reset's size hardly changes its node's swing. With the first cut's SAE driver on the lighter line the steps reached 6.08 mV at tt and 8.2 mV at ss_cold, so XSA3 went to 5.2/10.4 um and XSA2 to 1.7/3.4 um, the first cut's drive per fF. Alone this gives steps of 3.59 mV at tt and 4.56 mV at ff_hot (15 to 16), which the row-line buffers below repair.
+- **Schematic levers for the drawn slice, row-line buffers for the 224 um row (kept).** XPCBN/P and XTHBN/P from 3.6/7.2 to 2.4/4.8 um and XCABN/P from 3/6 to 2/4 um, the drive per fF that restored the inputs at ss_cold on the 448 um row, and their NOR3 phase gates from 0.84/2.52 to 0.56/1.68 um. Alone, on the previous slice, the step at ff_hot was 4.14 mV (code 1 to 2). With the smaller resets: span 98.9, 97.0, 91.4, 78.4 and 85.7 mV and largest step 3.24, 3.32, 3.21, 2.67 and 2.95 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (trim bench, schematic); 507.0 and 381.3 fJ a decision and 2214 fJ a cycle at tt against 520.8, 392.0 and 2697 fJ (read bench), about 1.42 mW for 16 slices and 0.44 mW for the chain against 1.46 and 0.54 mW; decision 0.218 ns at tt and 0.357 ns at ss_cold (0.211 and 0.345 ns before), 0.71 ns at ss_cold on slice_decision as before; read-1 margin 213.7 mV and read-0 margin 99.3 mV at fs_hot, and at least 194.5 and 98.7 mV over 6 mismatch samples there (read bench); trimmed offset 2.38 and 2.54 mV at ss_cold (offset bench, 2 samples; 2.45 and 2.58 mV before); stale row 2 of 2 at tt and ss_cold; drift 1.31 and 2.20 mV at tt (2 samples). The step still moves with the SAE edge: with the pin at 8.7 or 13.1 fF instead of 10.9 the largest step at tt was 3.88 or 4.07 mV, so the SAE driver has to follow the drawn slice's SAE load.
+- **Schematic levers for the drawn slice, long-channel pulse chain (not kept).** The 14 loaded stages of the SAE pulse became 4 unloaded stages of 0.42/0.84 um at 0.6 um length, which gave pulses at least as long as before at every corner in a chain of its own. In the slice's benches the chain drew 2073 fJ a cycle instead of 2214 at tt, but the pulse grew by 0.07 ns at tt and 0.19 ns at sf_cold, a read of 1 drew 515 fJ instead of 507, and the long first stage on D8 moved SAE 9 to 19 ps later; the trim held (span at least 78.2 mV, step at most 3.48 mV at the five corners). At 0.55 um: 2072 fJ, 500.4 and 379.9 fJ a decision at tt, but a pulse of 1.057 ns at ss_cold instead of 1.155, where the drawn slice decides slowest. Its trim was not run. Left for when the drawn slice's decision at ss_cold is known.
+- **Schematic levers for the drawn slice, wordline ended earlier (not kept).** Ending RWLEN at the tracking delay's output instead of the pulse's end took a read of 1 from 507.1 to 462.4 fJ at tt, but the wordline then began to fall before the SAE instant and the read-1 margin fell from 364.6 to 337.8 mV. Ending it at the fourth pulse stage kept the margin but saved only 8.6 fJ reading 1 and cost 3.9 fJ reading 0, since the RBL-side node then discharges instead, as in attempt 8.
 
 ## Simulation time
 
