@@ -283,8 +283,8 @@ XD5P2 T5D T5B VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976
 
 * TRIM BANK
 * A set bit connects its units on the RBL side, a clear bit those on the threshold side.
-XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold; 0.84 um leaves a 13 mV step from code 0 to 1 at ss_cold
-XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold; 0.84 um leaves a 13 mV step from code 0 to 1 at ss_cold
+XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
+XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
 XBR0 XR T0D NRR VSS VDD sense_trim_1
 XBT0 XT T0B NRT VSS VDD sense_trim_1
 XBR1 XR T1D NRR VSS VDD sense_trim_2
