@@ -22,7 +22,7 @@ RAIL = 0.45
 # LATCH
 PAIR_FINGER = 1.75
 SIZES = {  # finger widths, two for XRXR and one a half for XTAIL, XTCUT and XRTAIL
-    "XRXR": 1.5, "XRTAIL": 0.75, "XPR": 1.0, "XROUTR": 0.84, "XOUTRP": 0.84, "XOUTRN": 0.42, "XNR": 1.0,
+    "XRXR": 0.75, "XRTAIL": 0.42, "XPR": 1.0, "XROUTR": 0.42, "XOUTRP": 0.84, "XOUTRN": 0.42, "XNR": 1.0,
     "XTAIL": 1.15, "XTCUT": 1.15, "XNRR": 1.0, "XQDN": 0.84, "XQDP": 1.68, "XSN1": 0.42, "XSP1": 1.68,
     "XCUTN1": 0.42, "XCUTP1": 0.84, "XQN": 0.84, "XQP": 1.68,
 }
