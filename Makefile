@@ -7,7 +7,7 @@ JOBS ?= 8
 
 .PHONY: all rtl array layout extracted check-generated cal cal-flow tt test plots clean
 
-all: rtl array layout
+all: rtl array layout extracted
 
 # CALIBRATION LOGIC FOR D_COSIM
 # Verilator, not Icarus: the Icarus shim of d_cosim deadlocks now and then, with both of its
@@ -51,10 +51,10 @@ layout: build/layout/sense_slice.gds
 build/layout/sense_slice.gds: layout/sense_slice.py layout/trim_field.py layout/latch_band.py layout/shapes.py
 	$(LAYOUT_PYTHON) layout/sense_slice.py
 
-# The drawn slice with its parallel fingers merged, for runs of the macro on the drawn slice.
+# The drawn slice with its parallel fingers merged, the view that signoff/ridge_sense.toml simulates.
 extracted: build/extracted/sense_slice_merged.spice
 
-build/extracted/sense_slice_merged.spice: build/layout/sense_slice.gds layout/merge_fingers.py
+build/extracted/sense_slice_merged.spice: build/layout/sense_slice.gds cells/sense_slice.spice layout/merge_fingers.py
 	signoff extract signoff/sense_slice.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/sense_slice.spice $@
 

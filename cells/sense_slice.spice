@@ -58,7 +58,7 @@ XTR TH VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.9488 as=1.00
 XCTH TH VSS sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13
 
 * STRONGARM LATCH
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ sets the pair's current, a 0.25 ns decision at typical
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.15 nf=6 ad=1.0005 as=1.0005 pd=8.28 ps=8.28 $ 6 fingers of 1.15 um; three times the first cut, for a 1 ns decision at ss_cold with the drawn nodes, and its overdrive buys the trim span
 XINR XR RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2 fingers of 1.75 um, the overdrive sets the trim span against the step
 XINT XT TH TAIL VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2 fingers of 1.75 um, the overdrive sets the trim span against the step
 XNR OUTR OUTT XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
@@ -143,21 +143,21 @@ XBT5H XT T5B NRT VSS VDD sense_trim_4
 * OUTPUT LATCH
 * Inverters keep the latch's state off the StrongARM outputs, so the last decision loads neither side.
 XOUTRN OUTRB OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the latch output
-XOUTRP OUTRB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the latch output
+XOUTRP OUTRB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the latch output; 1.26 um so OUTRB rises within 0.17 ns at ss_cold
 XOUTTN OUTTB OUTT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the latch output
-XOUTTP OUTTB OUTT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the latch output
-XSN1 QS OUTRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR latch, OUTR falling clears QS
-XSN2 QS QSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR latch
-XSP1 SA OUTRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ NOR latch, two in series set the rising edge
-XSP2 QS QSB SA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ NOR latch, two in series set the rising edge
-XRN1 QSB OUTTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR latch, OUTT falling clears QSB
-XRN2 QSB QS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR latch
-XRP1 RA OUTTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ NOR latch, two in series set the rising edge
-XRP2 QSB QS RA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ NOR latch, two in series set the rising edge
+XOUTTP OUTTB OUTT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the latch output; 1.26 um so OUTTB rises within 0.17 ns at ss_cold
+XSN1 QS OUTRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR latch, OUTR falling clears QS
+XSN2 QS QSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR latch
+XSP1 SA OUTRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ NOR latch, two in series set the rising edge; as wide as the row allows
+XSP2 QS QSB SA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ NOR latch, two in series set the rising edge; as wide as the row allows
+XRN1 QSB OUTTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR latch, OUTT falling clears QSB
+XRN2 QSB QS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR latch
+XRP1 RA OUTTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.4872 pd=1.98 ps=3.94 $ NOR latch, two in series set the rising edge; as wide as the row allows
+XRP2 QSB QS RA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.252 pd=3.94 ps=1.98 $ NOR latch, two in series set the rising edge; as wide as the row allows
 
 * Q BUFFER
-XQN Q QSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 10 fF of output wire
-XQP Q QSB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 10 fF of output wire
-XQDN QD QS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, loads QS as Q loads QSB
-XQDP QD QS VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dummy, loads QS as Q loads QSB
+XQN Q QSB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ 2 fingers; drives the 125 um of Q down the slice, 22 fF drawn, and the output wire
+XQP Q QSB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 $ 2 fingers; drives the 125 um of Q down the slice, 22 fF drawn, and the output wire
+XQDN QD QS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ dummy, loads QS as Q loads QSB
+XQDP QD QS VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 $ dummy, loads QS as Q loads QSB
 .ends sense_slice

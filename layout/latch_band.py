@@ -21,11 +21,12 @@ RAIL = 0.45
 
 # LATCH
 PAIR_FINGER = 1.75
-SIZES = {  # finger widths, two for XRXR and one a half for XTAIL, XTCUT and XRTAIL
-    "XRXR": 0.75, "XRTAIL": 0.42, "XPR": 1.0, "XROUTR": 0.42, "XOUTRP": 0.84, "XOUTRN": 0.42, "XNR": 1.0,
-    "XTAIL": 1.15, "XTCUT": 1.15, "XNRR": 1.0, "XQDN": 0.84, "XQDP": 1.68, "XSN1": 0.42, "XSP1": 1.68,
+SIZES = {  # finger widths: two for XRXR, XQ and XQD, three a half for XTAIL, one a half for XTCUT and XRTAIL
+    "XRXR": 0.75, "XRTAIL": 0.42, "XPR": 1.0, "XROUTR": 0.42, "XOUTRP": 1.26, "XOUTRN": 0.42, "XNR": 1.0,
+    "XTAIL": 1.15, "XTCUT": 1.15, "XNRR": 1.0, "XQDN": 0.84, "XQDP": 1.68, "XSN1": 0.84, "XSP1": 1.68,
     "XCUTN1": 0.42, "XCUTP1": 0.84, "XQN": 0.84, "XQP": 1.68,
 }
+TAIL_FINGERS = 3  # a half's XTAIL fingers, under the p row's three SAE gates
 PAIR_LEFT = 6.425
 PAIR_BOTTOM = 0.135
 PAD_Y = 2.225  # input and dummy contacts above the upper pair row
@@ -198,15 +199,28 @@ def latch_half(canvas, half):
     # n row
     diffusion(canvas, "n", inverter, N_TOP, [(0.15, SIZES["XOUTRN"])], down=True, implant=False)
     (node_n, outr_n), _ = diffusion(canvas, "n", outputs, N_TOP, [(0.15, SIZES["XNR"])], down=True, implant=False)
-    tail_gates = [(0.15, SIZES["XTAIL"])] + ([(0.15, SIZES["XTCUT"])] if TAIL_CUT else [])
+    if TAIL_CUT:
+        tail_gates = [(0.15, SIZES["XTAIL"]), (0.15, SIZES["XTCUT"])]
+    else:
+        tail_gates = [(0.15, SIZES["XTAIL"])] * TAIL_FINGERS
     strips, tail_centres = diffusion(canvas, "n", tail_p - 0.43 * len(tail_gates) - 0.145, N_TOP, tail_gates,
                                      bare=(1,) if TAIL_CUT else (), down=True, implant=False)
-    vss_tail, gate_cut = strips[0], tail_centres[0]
+    gate_cut = tail_centres[0]
+    # from tail_p leftwards the strips are TAIL, VSS, TAIL, VSS ...
+    tail_vss = [strips[0]] if TAIL_CUT else strips[-2::-2]
+    tail_inner = [] if TAIL_CUT else strips[-3::-2]
     deepest = max(SIZES[name] for name in ("XOUTRN", "XNR", "XTAIL", "XTCUT"))
     canvas.box("nsdm", inverter - IMPLANT, N_TOP + IMPLANT, PAIR_LEFT - IMPLANT, N_TOP - deepest - IMPLANT)
 
-    # tail
+    # tail, its inner strips joined to tail_p in met1 across the fingers, and the fingers' gates up
+    # to the SAE bar under the p row
     li(canvas, tail_p, N_TOP - 0.3, tail_p, P_BOTTOM + 0.3)
+    for x in tail_inner:
+        mcon(canvas, x, N_TOP - 0.6)
+        mcon(canvas, tail_p, N_TOP - 0.6)
+        m1(canvas, x, N_TOP - 0.6, tail_p, N_TOP - 0.6)
+    for x in tail_centres[:-1] if not TAIL_CUT else []:
+        canvas.box("poly", x - 0.075, N_TOP, x + 0.075, P_BOTTOM - 0.2)
     mcon(canvas, tail, 0.0)
     mcon(canvas, tail_p, 0.0)
     m1(canvas, tail_p, 0.0, tail, 0.0)
@@ -269,7 +283,7 @@ def latch_half(canvas, half):
     # supplies
     for x in (vdd_inverter, vdd_pull, vdd_reset, vdd_node, vdd_tail):
         li(canvas, x, P_BOTTOM + 0.3, x, VDD_RAIL)
-    for x in (vdd_inverter, vss_tail):
+    for x in [vdd_inverter] + tail_vss:
         li(canvas, x, N_TOP - 0.3, x, -VSS_RAIL)
     tap(canvas, "n", inverter, tail_p + 0.115, VDD_RAIL)
     tap(canvas, "p", inverter, tail_p + 0.115, -VSS_RAIL)
@@ -308,19 +322,33 @@ def output(canvas, n_strip, p_strip, nets=()):
         via1_narrow(canvas, n_strip, TRACKS[net])
 
 
+BUFFER_WIDTH = 1.15  # two fingers
+
+
+def buffer(canvas, left, n_name, p_name, net):
+    """An inverter of two fingers with its output on both outer strips, joined over the middle VSS
+    strip, and its gates joined at the input's track, contacted over that strip. Returns its x."""
+    (out, vss, out_far), gates = cell(canvas, left, SIZES[n_name], SIZES[p_name], 2)
+    y = TRACKS[net]
+    canvas.box("poly", gates[0] - 0.075, y - 0.165, gates[1] + 0.075, y + 0.165)
+    track_pad(canvas, gates[0], vss, net)
+    for x in (out, out_far):
+        output(canvas, x, x)
+    m1(canvas, out, TURN, out_far, TURN)
+    return vss
+
+
 def logic(canvas, vdd_rail):
     """QD, the NOR latch, the cut's NOR and Q, in band levels. Returns where CUT lands, if cut."""
     supplies_n, supplies_p = [], []
 
-    # QS dummy load
-    (vss, qd), (gate,) = cell(canvas, LOGIC_LEFT, SIZES["XQDN"], SIZES["XQDP"], 1)
-    track_pad(canvas, gate, vss, "QS")
-    output(canvas, qd, qd)
-    supplies_n.append(vss)
-    supplies_p.append(vss)
+    # QS dummy load, drawn as the Q buffer is
+    qd_vss = buffer(canvas, LOGIC_LEFT, "XQDN", "XQDP", "QS")
+    supplies_n.append(qd_vss)
+    supplies_p.append(qd_vss)
 
     # NOR latch, set side
-    left = LOGIC_LEFT + 0.72 + ISLAND_GAP
+    left = LOGIC_LEFT + BUFFER_WIDTH + ISLAND_GAP
     (vss, qs, vss_right), (gate_outrb, gate_qsb) = cell(canvas, left, SIZES["XSN1"], SIZES["XSP1"], 2, mid=(1,))
     track_pad(canvas, gate_outrb, vss, "OUTRB")
     track_pad(canvas, gate_qsb, vss_right, "QSB")
@@ -354,21 +382,19 @@ def logic(canvas, vdd_rail):
     outtb_start = landing or vss_right
 
     # Q buffer
-    (q, vss), (gate,) = cell(canvas, Q_LEFT, SIZES["XQN"], SIZES["XQP"], 1)
-    track_pad(canvas, gate, vss, "QSB")
-    output(canvas, q, q)
-    via1_narrow(canvas, q, LOGIC_N + 0.3)
+    vss = buffer(canvas, Q_LEFT, "XQN", "XQP", "QSB")
+    via1_narrow(canvas, Q_X, LOGIC_N + 0.3)
     supplies_n.append(vss)
     supplies_p.append(vss)
 
     # tracks
     m2(canvas, OUTRB_X, TRACKS["OUTRB"], outrb_end, TRACKS["OUTRB"])
     m2(canvas, outtb_start, TRACKS["OUTTB"], OUTTB_X, TRACKS["OUTTB"])
-    m2(canvas, LOGIC_LEFT + 0.145, TRACKS["QS"], qs_end, TRACKS["QS"])
+    m2(canvas, qd_vss, TRACKS["QS"], qs_end, TRACKS["QS"])
     m2(canvas, qsb_start, TRACKS["QSB"], vss, TRACKS["QSB"])
 
     # supplies, well and implants
-    right = Q_LEFT + 0.72
+    right = Q_LEFT + BUFFER_WIDTH
     for x in supplies_n:
         li(canvas, x, LOGIC_VSS, x, LOGIC_N + 0.2)
         mcon(canvas, x, LOGIC_VSS)

@@ -19,9 +19,13 @@ WIDTH = trim_field.WIDTH
 BOTTOM_END = 17.9
 TOP_END = 8.4
 # The XT field's extra lines: the first driver stage's outputs and the supplies run its whole
-# height, and Q passes it on the free track.
+# height, and Q passes it under the groups' plates, 3.4 um from TH. Q leaves the band and enters
+# the threshold end at Q_ENDS and jogs in met2 in the field's margins. Beside TH, each change of Q
+# was coupled onto TH after the restore and reached VREF, which held it for several decisions.
 THROUGH = ["EN0", "EN1", "EN2", "EN3", "EN4", "EN5", "VDD", "VSS", "Q"]
-XT_TRACKS = dict(trim_field.TRACKS, Q=4.88)
+XT_TRACKS = dict(trim_field.TRACKS, Q=2.5)
+Q_ENDS = 4.88  # in the XR field's frame
+Q_JOG = 0.3  # into the field from either edge
 
 # BITLINE AND THRESHOLD ENDS
 # XPCH and XCAL share their RBL strip, as XTHS and XTHD share their TH strip. Row lines run in met2
@@ -103,6 +107,10 @@ def build():
     trim_field.draw_field(canvas, xr, through=["VDD", "VSS"])
     trim_field.draw_field(canvas, turn * xr, XT_TRACKS, THROUGH, trim_field.HEIGHT - 1.0)
     canvas.trans = db.DCplxTrans()
+    ends, field = WIDTH - Q_ENDS, WIDTH - XT_TRACKS["Q"]
+    for edge, inward in ((band_bottom, -Q_JOG), (BOTTOM_END, Q_JOG)):
+        canvas.box("met2", ends - 0.07, min(edge, edge + inward), ends + 0.07, max(edge, edge + inward))
+        wire(canvas, "met2", ends, edge + inward, field, edge + inward, 0.14)
     bitline_end(canvas, band_bottom + band_height + trim_field.HEIGHT)
     threshold_end(canvas)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
@@ -204,8 +212,8 @@ def threshold_end(canvas):
     for net, y in (("VSS", DUMMY_VSS), ("VDD", DRIVE_VDD)):
         via1(canvas, track[net], y)
         canvas.box("met2", track[net] - 0.07, y, track[net] + 0.07, BOTTOM_END)
-    canvas.box("met2", track["Q"] - 0.07, 0.0, track["Q"] + 0.07, BOTTOM_END)
-    canvas.label("met2", "Q", track["Q"], 0.1)
+    canvas.box("met2", turn(Q_ENDS) - 0.07, 0.0, turn(Q_ENDS) + 0.07, BOTTOM_END)
+    canvas.label("met2", "Q", turn(Q_ENDS), 0.1)
     canvas.label("met1", "VSS", 0.2, DRIVE_VSS)
     canvas.label("met1", "VDD", 0.2, DRIVE_VDD)
 

@@ -161,7 +161,8 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
         for net in GROUNDS + ("VDD", "SUPPLY", "NR"):
             reach[net] = max(reach[net], bottom + VDD_Y)
 
-    # X sheets over the XCA rows, strapped across the corridor and joined up the slice's edge
+    # X sheets over the XCA rows, joined up both edges of the slice. Only the row at the band crosses
+    # the corridor, so the input meets X once.
     canvas.trans = field
     lows = [base_of(0)] + [base_of(index) - 2.48 for index in range(1, len(PERIODS))]
     highs = [base_of(index) + 1.0 for index in range(len(PERIODS))]
@@ -170,10 +171,11 @@ def draw_field(canvas, field, tracks=TRACKS, through=(), input_end=HEIGHT):
     inner = COLUMNS[1] + 1.0
     for low, high in zip(lows, highs):
         canvas.box("met4", SPINE_X - 0.15, low, inner, high)
-        canvas.box("met4", WIDTH - inner, low, WIDTH - COLUMNS[0], high)
-        wire(canvas, "met4", inner, (low + high) / 2, WIDTH - inner, (low + high) / 2, STRAP_WIDTH)
+        canvas.box("met4", WIDTH - inner, low, WIDTH - SPINE_X + 0.15, high)
     middle = [(low + high) / 2 for low, high in zip(lows, highs)]
-    canvas.box("met4", SPINE_X - 0.15, middle[0], SPINE_X + 0.15, middle[-1])
+    wire(canvas, "met4", inner, middle[0], WIDTH - inner, middle[0], STRAP_WIDTH)
+    for x in (SPINE_X, WIDTH - SPINE_X):
+        canvas.box("met4", x - 0.15, middle[0], x + 0.15, middle[-1])
     wire(canvas, "met4", BAND_X, 0.0, BAND_X, middle[0], 0.3)
 
     # corridor lines

@@ -15,7 +15,7 @@ STEP_END_NS = 2.9  # the step falls while precharge and the switches are on agai
 
 # each slice's input capacitance on the shared lines, from an AC run, for the other 15 slices,
 # and the 224 um sense row at 0.2 fF/um
-SLICE_PIN_FF = {"SAE": 10.9, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
+SLICE_PIN_FF = {"SAE": 17.2, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
 WIRE_FF = 44.8
 VREF_FF = 46.8
 # 40 um of column and the 98.75 um fan-out to the sense row
@@ -252,16 +252,24 @@ def search(vdd, label, predicted, width_mv=6.0, cycles=10, resolution_mv=0.25):
     predicted is a control-language expression in volts, so it may use trips found earlier in the run.
     The first cycle, at the prediction, only sets the push for zero difference: after a code change the
     enable lines' step reaches TH, and VREF is still recovering from that cycle's restore at its decision.
+    Every push comes from the push and difference of the last cycle that followed the same two
+    decisions, because the threshold at the SAE instant still carries up to 1.5 mV of the last two
+    decisions' kicks through the restore from VREF; so the bracket is halved in differences, even
+    while the inputs still drift after a code change.
     """
     return f"""let one = -1
 let zero = 1
-let push_one = 0
-let push_zero = 0
 let predicted = {predicted}
 let step = {width_mv / 1000}
 let target = predicted
 let push = push_zero_dd - target/gain
 {read_cycle(vdd, label + "_warm")}let push_zero_dd = push + dd/gain
+let after_00 = push_zero_dd
+let after_01 = push_zero_dd
+let after_10 = push_zero_dd
+let after_11 = push_zero_dd
+let last = decision
+let earlier = decision
 repeat {cycles}
   if one < -0.5
     if zero > 0.5
@@ -272,29 +280,54 @@ repeat {cycles}
     if step < 0.2
       let step = step*2
     end
-    let push = push_zero_dd - target/gain
   else
     if zero > 0.5
       let target = one + step
       if step < 0.2
         let step = step*2
       end
-      let push = push_zero_dd - target/gain
     else
       let target = (one + zero)/2
-      let push = push_one + (target - one)*(push_zero - push_one)/(zero - one)
     end
   end
+  let history = 2*earlier + last
+  let origin = after_00
+  if history > 0.5
+    let origin = after_01
+  end
+  if history > 1.5
+    let origin = after_10
+  end
+  if history > 2.5
+    let origin = after_11
+  end
+  let push = origin - target/gain
 {read_cycle(vdd, label)}  let push_zero_dd = push + dd/gain
+  if history < 0.5
+    let after_00 = push_zero_dd
+  end
+  if history > 0.5
+    if history < 1.5
+      let after_01 = push_zero_dd
+    end
+  end
+  if history > 1.5
+    if history < 2.5
+      let after_10 = push_zero_dd
+    end
+  end
+  if history > 2.5
+    let after_11 = push_zero_dd
+  end
+  let earlier = last
+  let last = decision
   if decision > 0.5
     if dd > one
       let one = dd
-      let push_one = push
     end
   else
     if dd < zero
       let zero = dd
-      let push_zero = push
     end
   end
   let width = zero - one
