@@ -17,15 +17,20 @@ view.load_layout(GDS, True)
 view.load_layer_props(PROPERTIES)
 view.max_hier()
 
-# caption
+# The slice lies on its side, bitline end to the right, with a caption above it.
 layout = view.cellview(0).layout()
-top = layout.top_cell()
-box = top.dbbox()
+slice_cell = layout.top_cell()
+(width, height) = (slice_cell.dbbox().width(), slice_cell.dbbox().height())
+turned = layout.create_cell("sense_slice_turned")
+turned.insert(db.DCellInstArray(slice_cell.cell_index(), db.DTrans(db.DTrans.R270, db.DVector(0, width))))
 caption = layout.layer(71, 5)
-top.shapes(caption).insert(db.DText("sense_slice %.1f x %.1f um" % (box.width(), box.height()),
-                                    db.DTrans(db.DVector(box.left, box.top + 3.0))))
+turned.shapes(caption).insert(db.DText("sense_slice %.1f x %.1f um, bitline end right" % (width, height),
+                                       db.DTrans(db.DVector(0, width + 3.0))))
+view.cellview(0).cell = turned
 view.add_missing_layers()
+view.max_hier()
 
+box = turned.dbbox()
 frame = db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 8)
 view.zoom_box(frame)
-view.save_image_with_options(IMAGE, 420, int(420 * frame.height() / frame.width()), 0, 0, 0, frame, False)
+view.save_image_with_options(IMAGE, 1600, int(1600 * frame.height() / frame.width()), 0, 0, 0, frame, False)

@@ -13,9 +13,11 @@ STOP_AFTER_RISE_NS = 3.0  # CLK has fallen and Q holds the decision
 STEP_AFTER_RISE_NS = 0.33  # the switches are open at every corner, and SAE is at least 0.5 ns away
 STEP_END_NS = 2.9  # the step falls while precharge and the switches are on again
 
-# each slice's input capacitance on the shared lines, from an AC run, for the other 15 slices,
-# and the 224 um sense row at 0.2 fF/um
-SLICE_PIN_FF = {"SAE": 17.2, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
+# each slice's input capacitance on the shared lines, for the other 15 slices, and the 224 um
+# sense row at 0.2 fF/um. PCHB, CALB and THB are from an AC run on the schematic. SAE is the charge
+# over both SAE edges into the extracted slice's pin, in the read bench at tt (45.4 to 46.2 fC
+# rising and 42.5 to 43.8 fC falling), over the supply.
+SLICE_PIN_FF = {"SAE": 24.8, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
 WIRE_FF = 44.8
 VREF_FF = 46.8
 # 40 um of column and the 98.75 um fan-out to the sense row
