@@ -103,3 +103,43 @@ Second round
      - Minor
      - While CAL is high, SAE stays asserted until CLK falls. Both such decisions then reach Q, resolving 1.37 ns after SAE at ss_cold.
      - Project row calibration_stale_decision at tt and ss_cold.
+
+Later round: the drawn slice
+----------------------------
+
+A third round read the plan's section on the drawn slice against the specification and the measured notes, and worked its budgets by arithmetic. Each finding below names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The first power budget could not be reached: the schematic slices already drew 1.69 mW against 1.65 mW allowed for drawn ones, and 12 fF on each integrating node adds about 0.24 mW, so 16 drawn slices came to 3.1 to 3.3 mW.
+     - Serious
+     - The budget starts from the measured 3.69 mW of the first drawing and spends the plan's levers: SAE off the trim field (38.7 to 7.1 fF of wiring a slice), the sense row at 224 um instead of 448 um, smaller resets and row-line buffers (schematic levers in doc/failures.md, "Power over the limit"), and X joined once across the corridor. The tail cut was measured on the schematic and not kept. The 1 ns decision at ss_cold then needed a 6.9 um tail and a larger output path, and the power row stays open with its attempts.
+     - Row power (macro at tt in ``signoff run signoff/ridge_sense.toml`` on the extracted slice) and its pending row; the read bench's energy a decision at tt (doc/failures.md, "Second drawing of the sense slice").
+   * - D2
+     - No feedback capacitance closes the trim at the passive crossings: the largest step is 1.3 to 1.4 times the mean, the trim's strength spreads by 1.6 to 1.7 at a fixed MIM corner, and an off unit's weight goes as u^2/(u + CM).
+     - Serious
+     - The window is stated with these ratios and the crossings stay listed. On the extracted slice the off units' floating node (NR with the off groups' M nets) also bends the carries: the 15 to 16 step is about two mean steps, which keeps trim_lsb open.
+     - The trim crossings of doc/corners.md rerun on the extracted slice (trim_mim_crossings in signoff/pending) and row trim_lsb at the five corners (pending).
+   * - D3
+     - The area target was below the legal MIM footprint: capm.11 keeps unrelated met3 1.34 um from a MIM, so MIMs on separate plates need 2.48 um.
+     - Serious
+     - The target is 4,000 um2; MIMs of one group share their plates. The second drawing is 14.0 x 257.8 um, 3,614 um2.
+     - ``signoff run signoff/sense_slice.toml``: DRC clean on both decks and LVS matched, with the area figure of its LVS check.
+   * - D4
+     - The NR and M targets fought the floor plan: spreading a bit's units with their switches beside them cut the M nets from 83 to 58 fF a side but NR rose from 18 to 30 fF and the span at ff_hot fell to 45.3 mV.
+     - Serious
+     - A bit's units stay together in groups of four beside their own switch cell. From the draft's extraction: a group's M net about 2.2 fF, NRR and NRT 26 fF, which now set the floating node that the step depends on.
+     - ``signoff extract signoff/sense_slice.toml`` and the trim bench on the extracted slice (README, "Drawn sense slice").
+   * - D5
+     - The macro's time-out with extracted slices: 32 to 35 minutes of one core at tt, so a cold corner might need 45 to 55 minutes against a 60-minute time-out.
+     - Minor
+     - The time-out is set from a measured cold run on the extracted slice, and lumping small couplings was measured and not used.
+     - The macro bench's minutes in signoff/ridge_sense.toml and the README's CI run time, from the clean-clone CI run.

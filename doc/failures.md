@@ -99,6 +99,20 @@ The trim and read figures below come from a scratch copy of signoff/ridge_sense.
 
 Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but misses it by 3.9 mV at ff_hot, 10.7 mV at sf_cold and 9.6 mV at fs_hot, and the decision at ss_cold misses 1 ns by 0.12 ns. Bit 5's M net still carries 21.9 fF (8.8 fF of it to VSS and 5.9 fF to the units' own middle plates), NRR 18.3 fF and XR 38.4 fF. A 2.5 um pair closes the span on the drawn slice, but only once the configuration judges the drawn slice, and that waits on the drawn slice's power in the macro, which is over the 3.0 mW limit by more than its SAE and X wiring account for.
 
+## Second drawing of the sense slice
+
+The second drawing (layout/sense_slice.py with layout/trim_field.py and layout/latch_band.py) stands the latch band between the two trim fields, the XT field being the XR field turned about the band's centre, with each group of four units beside its switch cell in a corridor of met2 lines. Unless a line says otherwise, trim figures are span / largest step in mV from `signoff sim CONFIG trim --corner CORNER --samples 0`, where CONFIG is signoff/ridge_sense.toml with the sense slice's layout key (a scratch copy of it before b7062be), and decision times are from `signoff sim signoff/sense_slice.toml slice_decision`. What-if lines remove extracted capacitances from the finger-merged netlist and give it to the same bench through the cell's extracted key; they are not layouts.
+
+- **As first drawn (87ff631: 3.5 um pair, 2.3 um tail, the smaller resets of the schematic levers).** 684 fF of wiring on 3,614 um2. XR and XT 43.8 fF each, SAE 6.6 fF, the tail 2.2 fF, NRR and NRT 26 fF, each group's M net about 2.2 fF. With SAE at 17.2 fF a slice, its charge on the extracted slice: 52.0 / 2.62 at tt, 45.6 / 2.43 at ff_hot, and at sf_cold trips giving 40.3 mV, the search at code 32 ending 1.05 mV wide. The span fell short everywhere.
+- **Attempt 1 at the span, a 2.5 um pair.** 57.6 mV at ff_hot and 50.5 mV at sf_cold, with a step of 3.32 mV at ff_hot; the tt run stalled at the code 63 to 0 change and was ended. What-ifs on it at sf_cold: without NRR's and NRT's capacitance 56.2 mV, without those of NR and the M nets 62.5 mV with steps of at most 2.43 mV, without those of the units' middle plates 57.8 mV. The off units' floating node (NR with the off groups' M nets, 40 to 60 fF a side) is what costs the span and bends the steps.
+- **Attempt 2, switch cells at half width (not kept).** XS and XO of the groups at 2 x 0.42 um and bit 1's at 0.42 um. The 31 to 32 step reached 5.02 mV at tt.
+- **Attempt 3, X joined up both edges (kept).** The X sheets of the two groups of a row were strapped across the corridor in every row, so X crossed the slice's input nine times: TH to XT 1.40 fF and RBL to XR 1.35 fF. With the right groups' sheets joined up the right edge and one strap at the band, these fell to 0.56 and 0.53 fF and the span with the 2.5 um pair rose to 70.2 mV at tt and 54.8 mV at sf_cold (63.5 mV for code 63 at ff_hot), while XR and XT grew to 49.4 fF.
+- **The decision at ss_cold.** On attempt 3 it took 1.225 ns against 1 ns. Measured from SAE: X at 0.9 V after 0.26 ns, OUTR at half supply after 0.55, OUTRB after 0.72, QS after 0.86, QSB after 1.03 and Q after 1.225 ns. What-ifs: without XR's and XT's capacitance to the rails 1.147 ns, without all of theirs 1.058 ns, without Q's 1.172 ns, so the circuit and not the wiring was short. On the netlist with the devices resized (the schematic beside it resized to match): the Q buffer and its dummy doubled with XSN1 and XRN1 at 0.84 um 1.183 ns, with the tail doubled as well 1.034 ns, tripled 0.999 ns; with the tail tripled and a 3.0 um pair 0.992 ns, a 3.5 um pair 1.009 ns; adding XOUTRP and XOUTTP at 1.26 um and all NOR NMOS at 0.84 um 0.968 ns. The NOR's PMOS stay at 1.68 um, as wide as the row's well allows.
+- **Attempt 4, a 6.9 um tail and the output path resized (kept).** Drawn as three 1.15 um fingers a half under the p row's SAE gates, with the pair at 3.0 um: 0.964 ns at ss_cold, 0.643 at tt and 0.479 at ff_hot. The tail's overdrive strengthens the trim: with the 2.5 um pair the span became 87.3 / 3.78 at ff_hot and 73.1 / 4.34 at sf_cold with a doubled tail, 101.7 / 4.75 and 83.2 / 4.37 with a tripled one.
+- **The threshold remembered the last decisions (mended).** In the XT field Q ran one met2 track from TH's met3 input, 0.44 fF of coupling in Magic's extraction. Each change of Q then reached VREF through the next restore, and TH at the SAE instant carried 1.1 to 1.5 mV of the last two decisions: the trim searches at ff_hot and sf_cold ended 1.04 to 1.44 mV wide, and neither a search keyed on the last decision nor one keyed on the last two could place a cycle inside the bracket. A widened VSS line between the two left Magic's figure at 0.44 fF. Without that one capacitance in the netlist every search ended 0.1 to 0.3 mV wide at sf_cold. Fix: Q runs down the XT field under the left groups' plates, 3.4 um from TH, with met2 jogs in the field's margins; its coupling to TH is gone from the extraction, and the searches end at most 0.30 mV wide at all five corners. With Q 4.7 fF lighter the decision at ss_cold came to 0.897 ns with the 3.0 um pair and 0.890 ns with 3.5 um.
+- **Attempt 5 at the step, the pair at 3.5 um (kept).** With the 3.0 um pair the spans were 96.0 to 97.6 at tt, 91.9 at ss_cold, 87.3 at ff_hot, 74.0 at sf_cold and 77.9 at fs_hot, but the largest steps 5.75, 4.66, 6.37, 3.78 and 3.47 mV. With 3.5 um: 88.6 / 5.69 at tt, 82.2 / 5.20 at ff_hot and 67.3 / 3.50 at sf_cold (b7062be, SAE at 17.2 fF). The largest step is at the 15 to 16 carry, about two mean steps: from code 0 bits 0 to 3 (15 units) move the trip 35.6 mV at tt and bit 4 (16 units) 41.2 mV, so a unit of the low bits is worth about 8% less than one of bit 4's groups. The low bits carry a cell's fixed M wiring on fewer units (bit 0's M net is 2.0 fF for one unit, a group's 2.2 fF for four), and an off unit's weight falls with the floating capacitance around it. Every strength that keeps 60 mV at sf_cold carries that carry past 4 mV, so trim_lsb stays open (signoff/pending); equalising the M wiring a unit across the bits is the next step.
+- **Power.** A slice now draws 770 and 669 fJ a decision reading 1 and 0 and the SAE chain 2588 fJ a cycle (read bench at tt, b7062be), against 624 fJ on the first drawing and 507, 381 and 2214 fJ on the schematic. XR and XT carry 49 fF each, and the tail's gate adds 7 fF to each slice's SAE pin (24.8 fF by charge). The macro's figure and its three attempts are in the power row below.
+
 ## Integration
 
 - **The trim units' shorting PMOS had no well connection.** VDD was used inside the trim-unit subcircuit without being one of its ports, so ngspice made it a floating local node and the PMOS well floated. With the well at VDD the trim span at tt fell from 87 to 61 mV. Fix: the trim subcircuits take VDD as a port, and the input pair was cut from 16 to 7 fingers of 2 um, which raises the overdrive and with it the trim step. The span is now 66.6 mV at ff_hot and the largest step 3.72 mV at ss_cold.
