@@ -124,6 +124,21 @@ Still open: with the 3.5 um pair the span meets 60 mV at tt and ss_cold but miss
 
 - **Device bypass broke latch decisions.** With ngspice's bypass option in every simulation, a slice bench ran about a fifth faster and its trip points moved by about 0.1 mV at tt (trim and offset at tt, nominal sample). In the clean-clone CI run of 10dcc39, though, latches stopped resolving in some runs at sf_cold: an offset search ended 1.26 V wide, a read of 0 took 5.3 ns to decide and gave -149 mV of margin, and the model's code 32 search did not converge. Bypass keeps a transistor's last evaluation while its voltages move less than the tolerances, and a latch that starts near balance moves slowly at first. The same runs without bypass gave 1.91 mV trimmed and 96.7 mV of read-0 margin at worst over five samples at sf_cold (`signoff sim signoff/ridge_sense.toml read offset --corner sf_cold --samples 5`). Not kept.
 - **Integration options for the macro.** The macro deck at tt was run four times side by side, each with one change to its `.option` line (`signoff sim` on scratch copies of the deck). Against 26.7 min for the deck as it is, trtol=14 took 26.4 min and gave the same figures, vntol=1e-5 with abstol=1e-10 took 25.6 min, and Gear integration took 35.7 min and moved the power from 2.941 to 2.924 mW. None saves enough to matter, so the options stay as they are.
+- **Lumping the drawn slice's small couplings.** Magic's netlist of the drawn slice of 32e598b holds 1,947 wiring capacitances, and 1,530 of them (213 of its 532 fF) couple two signal nets. They fall in a tail of 587 under 0.03 fF, 3.5 fF in all, and a cluster of 539 between 0.13 and 0.26 fF that mostly couples the trim units' middle plates to each other and to the M and X nets. Only 29 exceed 1 fF, the largest 3.18 fF. `merge_fingers.py --lump-below` replaces every coupling under a threshold by the same value from each of its two nets to VSS. We ran the macro with each netlist (`signoff sim CONFIG macro --corner CORNER`, with a scratch copy of signoff/ridge_sense.toml that gives the sense slice its layout key and the merged netlist as its extracted one, and with signoff/ridge_sense.toml itself for the schematic). The minutes are wall time of one core, two of these runs at a time beside other jobs on the 8-core machine. The second ss_cold times come from the two extracted netlists run side by side again under a heavier load.
+
+  | Sense slice | Corner | Minutes | Errors | Cal cycles | Access (ns) | Power (mW) | Sense slices (mW) | SAE chain (mW) |
+  |---|---|---|---|---|---|---|---|---|
+  | schematic | tt | 17.8 | 0 | 14 | 1.209 | 2.941 | 1.690 | 0.620 |
+  | extracted layout | tt | 23.3 | 0 | 14 | 1.686 | 3.695 | 2.030 | 1.033 |
+  | extracted, lumped under 0.05 fF | tt | 22.5 | 0 | 14 | 1.687 | 3.699 | 2.034 | 1.032 |
+  | extracted, lumped under 0.3 fF | tt | 22.7 | 0 | 14 | 1.763 | 3.867 | 2.206 | 1.029 |
+  | schematic | ss_cold | 17.8 | 0 | 14 | 1.751 | 2.492 | 1.518 | 0.475 |
+  | extracted layout | ss_cold | 25.8, 26.8 | 0 | 14 | 2.547 | 3.048 | 1.729 | 0.819 |
+  | extracted, lumped under 0.05 fF | ss_cold | 23.2, 26.5 | 0 | 14 | 2.549 | 3.053 | 1.734 | 0.819 |
+
+  The extracted slice costs a macro run about 5.5 minutes at tt, a third more than the schematic, and 8 to 9 minutes at ss_cold, about half more, although the schematic's ss_cold run met a lighter load. Lumping does not win it back. Under 0.05 fF it saved 0.8 minutes at tt and 0.3 at ss_cold when run beside the unlumped netlist, and it moved no macro figure by more than 6 uW or 2 ps. Under 0.3 fF it took 1,081 of the 1,947 capacitors out of each slice but only 0.6 minutes off the run, while access rose by 77 ps and power by 0.17 mW, nearly all of it in the sense slices' own supply. Between the extracted runs at a corner, the other four supplies moved by under 0.5 uW. Taking capacitors and couplings out of the slice therefore does not pay, and we have not measured where the extracted slice's extra time goes.
+
+  The trim bench rules lumping out as well. At ff_hot (`signoff sim CONFIG trim --corner ff_hot --samples 0`, extracted layout) the span was 56.13 mV without lumping and 54.43, 54.60, 47.30 and 14.04 mV with lumping under 0.02, 0.05, 0.1 and 0.3 fF, with the largest step 2.36, 2.51, 2.47, 2.02 and 1.56 mV. The middle plates float, so these couplings are part of the units' series divider, and moving even the smallest of them to VSS changes it. A scratch netlist that lumped only the 87 couplings under 0.02 fF that touch no middle plate gave 56.12 mV and 2.49 mV, within the search's 0.3 mV resolution, but it takes only 87 of the 1,947 capacitors out of a slice. The Makefile therefore merges without lumping.
 
 ## Read-path model
 
