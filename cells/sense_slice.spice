@@ -59,14 +59,14 @@ XCTH TH VSS sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13
 
 * STRONGARM LATCH
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.15 nf=6 ad=1.0005 as=1.0005 pd=8.28 ps=8.28 $ 6 fingers of 1.15 um; three times the first cut, for a 1 ns decision at ss_cold with the drawn nodes, and its overdrive buys the trim span
-XINR XR RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2 fingers of 1.75 um, the overdrive sets the trim span against the step
-XINT XT TH TAIL VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2 fingers of 1.75 um, the overdrive sets the trim span against the step
+XINR XR RBL TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 fingers of 1.5 um, the overdrive sets the trim span against the step
+XINT XT TH TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 fingers of 1.5 um, the overdrive sets the trim span against the step
 XNR OUTR OUTT XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
 XNT OUTT OUTR XT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
 XPR OUTR OUTT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
 XPT OUTT OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pair
-XRXR XR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ resets the node within the cycle; 1 um still trims at ss_cold and 0.64 um breaks the 31 to 32 carry there, so 1.5 um leaves room for the drawn node's wiring
-XRXT XT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ resets the node within the cycle; 1 um still trims at ss_cold and 0.64 um breaks the 31 to 32 carry there, so 1.5 um leaves room for the drawn node's wiring
+XRXR XR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=6.58 $ 2 fingers of 1.5 um; the drawn node of about 100 fF back at VDD with no trace of the last decision within the cycle, where 1.5 um left about 0.3 mV at ff_hot
+XRXT XT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=6.58 $ 2 fingers of 1.5 um; the drawn node of about 100 fF back at VDD with no trace of the last decision within the cycle, where 1.5 um left about 0.3 mV at ff_hot
 * The tail is reset too. Left floating, it charges through the pair for nanoseconds after each
 * decision and drags both inputs while their switches try to restore them.
 XRTAIL TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pair off while SAE is low; 0.42 um still trims at ss_cold, so twice that
@@ -103,8 +103,8 @@ XD5P2 T5D T5B VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976
 
 * TRIM BANK
 * A set bit connects its units on the RBL side, a clear bit those on the threshold side.
-XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
-XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off units' reset, 1 um so the whole bank is back at VDD within the cycle at sf_cold
+XNRR NRR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off units' reset; 2 um so the drawn NR and the off M nets are back at VDD within the cycle, where 1 um left the 15 to 16 step at 5.7 mV
+XNRT NRT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off units' reset; 2 um so the drawn NR and the off M nets are back at VDD within the cycle, where 1 um left the 15 to 16 step at 5.7 mV
 XBR0 XR T0D NRR VSS VDD sense_trim_1
 XBT0 XT T0B NRT VSS VDD sense_trim_1
 XBR1 XR T1D NRR VSS VDD sense_trim_2

@@ -20,10 +20,10 @@ VDD_RAIL = 3.65
 RAIL = 0.45
 
 # LATCH
-PAIR_FINGER = 1.75
+PAIR_FINGER = 1.5
 SIZES = {  # finger widths: two for XRXR, XQ and XQD, three a half for XTAIL, one a half for XTCUT and XRTAIL
-    "XRXR": 0.75, "XRTAIL": 0.42, "XPR": 1.0, "XROUTR": 0.42, "XOUTRP": 1.26, "XOUTRN": 0.42, "XNR": 1.0,
-    "XTAIL": 1.15, "XTCUT": 1.15, "XNRR": 1.0, "XQDN": 0.84, "XQDP": 1.68, "XSN1": 0.84, "XSP1": 1.68,
+    "XRXR": 1.5, "XRTAIL": 0.42, "XPR": 1.0, "XROUTR": 0.42, "XOUTRP": 1.26, "XOUTRN": 0.42, "XNR": 1.0,
+    "XTAIL": 1.15, "XTCUT": 1.15, "XNRR": 2.0, "XQDN": 0.84, "XQDP": 1.68, "XSN1": 0.84, "XSP1": 1.68,
     "XCUTN1": 0.42, "XCUTP1": 0.84, "XQN": 0.84, "XQP": 1.68,
 }
 TAIL_FINGERS = 3  # a half's XTAIL fingers, under the p row's three SAE gates
@@ -512,7 +512,8 @@ def reset(canvas, base, centre, height):
     # SAE from the centre line, clear of XR
     stack(canvas, edge - 0.445, base + gate, "met4")
     canvas.box("met3", edge - 0.645, base + gate - 0.31, edge - 0.245, base + gate + 0.31)
-    canvas.box("met4", SAE_X - 0.15, base + gate - 0.165, edge - 0.28, base + gate + 0.165)
+    canvas.box("met4", min(SAE_X - 0.15, edge - 0.61), base + gate - 0.165, max(SAE_X + 0.15, edge - 0.28),
+               base + gate + 0.165)
     canvas.box("met4", SAE_X - 0.15, centre, SAE_X + 0.15, base + gate)
 
 

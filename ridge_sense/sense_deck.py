@@ -15,9 +15,9 @@ STEP_END_NS = 2.9  # the step falls while precharge and the switches are on agai
 
 # each slice's input capacitance on the shared lines, for the other 15 slices, and the 224 um
 # sense row at 0.2 fF/um. PCHB, CALB and THB are from an AC run on the schematic. SAE is the charge
-# over both SAE edges into the extracted slice's pin, in the read bench at tt (45.4 to 46.2 fC
-# rising and 42.5 to 43.8 fC falling), over the supply.
-SLICE_PIN_FF = {"SAE": 24.8, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
+# over both SAE edges into the extracted slice's pin, in the read bench at tt (53.6 to 54.8 fC
+# rising and 49.7 to 51.0 fC falling), over the supply.
+SLICE_PIN_FF = {"SAE": 29.0, "PCHB": 2.72, "CALB": 1.35, "THB": 2.71}
 WIRE_FF = 44.8
 VREF_FF = 46.8
 # 40 um of column and the 98.75 um fan-out to the sense row
