@@ -28,61 +28,75 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-The figures in the table are from the clean-clone CI run of commit fb24611 (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads. "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The sense slice is drawn, but the extracted slice does not yet stand in for the schematic in these runs (see below). The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
+The figures in the table are from the clean-clone CI run of commit ff0c67a (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). That run ended SIGNOFF FAIL only because the pending list did not yet hold the rows that miss; the commits after it add those rows, documents and comments, and change nothing that is simulated. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads, except the sense slice: wherever a bench lists it (macro, offset, trim, read, drift, stale, model), it is the drawn slice, extracted by Magic with C-only parasitics and its fingers merged ("extracted" below). "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
-| Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 1.751 ns | ss_cold | transistors with logic, schematic slice |
-| Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.23 mV | ff_hot | schematic |
-| Sense offset before calibration, 12 samples a corner | reported | 36.5 mV | ff_hot | schematic |
-| Trim span, the smaller sign | at least 60 mV | 76.4 mV | sf_cold | schematic |
-| Trim step, largest across the carries (project row) | at most 4 mV | 3.26 mV | tt | schematic |
-| Hold SNM, 30 samples a corner | at least 200 mV | 475 mV | sf_cold | schematic |
-| Write margin, both polarities, -40 and 85 C | at least 200 mV | 416 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.941 mW | tt | transistors with logic |
-| Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
-| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 202 mV | fs_hot | schematic |
-| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 98.6 mV | fs_hot | schematic |
-| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 109.7 mV | fs_hot | model |
-| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 88.3 mV | ss_cold | model |
-| Model against transistors at tt | at most 10% | 1.41% | tt | model and schematic |
-| Read bit-error rate (stretch) | at most 1e-9 | 7.1e-10 | fs_hot | model |
-| Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot | schematic |
-| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 2.25 mV | tt | schematic |
-| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
+| Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic, extracted slice |
+| Read access, clock to valid Q | at most 3.0 ns | 2.263 ns | ss_cold | transistors with logic, extracted slice |
+| Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic, extracted slice |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 9.62 mV (missed; 6 samples gave no value) | ff_hot sample 3 | extracted slice |
+| Sense offset before calibration, 12 samples a corner | reported | no value in 6 samples | | extracted slice |
+| Trim span, the smaller sign | at least 60 mV | 61.51 mV | sf_cold | extracted slice |
+| Trim step, largest across the carries (project row) | at most 4 mV | 4.93 mV (missed) | tt | extracted slice |
+| Hold SNM, 30 samples a corner | at least 200 mV | 474.6 mV | sf_cold sample 18 | schematic |
+| Write margin, both polarities, -40 and 85 C | at least 200 mV | 415.7 mV | fs_hot, 85 C | schematic |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 3.961 mW (missed) | tt | transistors with logic, extracted slice |
+| Standby current (stretch) | at most 2 uA | 52.4 uA (missed) | ff_hot | transistors, extracted slice |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 217.3 mV | fs_hot sample 5 | extracted slice |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 93.7 mV | fs_hot sample 7 | extracted slice |
+| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 112.5 mV; no value at ss_cold | fs_hot | model, extracted slice |
+| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 92.2 mV; no value at ss_cold | sf_cold | model, extracted slice |
+| Model against transistors at tt | at most 10% | 5.35% | tt | model and extracted slice |
+| Read bit-error rate (stretch) | at most 1e-9 | 5.2e-10; no value at ss_cold | fs_hot | model |
+| Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot sample 9 | schematic |
+| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 22.33 mV (missed) | tt sample 1 | extracted slice |
+| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
+| Slice decision time, SAE to Q with 20 mV at the input (project row, signoff/sense_slice.toml) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-Power at tt is 2.941 mW, within the 3.0 mW limit but short of the 10% margin that we aim for. It splits as follows (macro at tt, from the per-supply ammeters of the same run):
+The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
 
-| Part | Power |
-|---|---|
-| 16 sense slices with their bitline and threshold restore | 1.690 mW |
-| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.620 mW |
-| Write path (write decoder and 16 write drivers) | 0.462 mW |
-| Read decoder and read wordlines | 0.103 mW |
-| Reference ladder | 0.039 mW |
-| Array | 0.026 mW |
+Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI run of ff0c67a):
 
-The attempts that brought it from 4.26 mW are recorded in doc/failures.md under "Power over the limit". The three corner crossings outside the locked corners are in doc/corners.md.
+| Part | Extracted slice | Schematic slice (fb24611) |
+|---|---|---|
+| 16 sense slices with their bitline and threshold restore | 2.635 mW | 1.690 mW |
+| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.693 mW | 0.620 mW |
+| Write path (write decoder and 16 write drivers) | 0.463 mW | 0.462 mW |
+| Read decoder and read wordlines | 0.103 mW | 0.103 mW |
+| Reference ladder | 0.040 mW | 0.039 mW |
+| Array | 0.027 mW | 0.026 mW |
+| Total | 3.961 mW | 2.941 mW |
+
+The attempts that brought the schematic from 4.26 mW are recorded in doc/failures.md under "Power over the limit", and those on the drawn slice under "Second drawing of the sense slice". The three corner crossings outside the locked corners are in doc/corners.md.
 
 ## Drawn sense slice
 
-layout/sense_slice.py draws the slice with klayout.db, 28 um wide (8 column pitches) and 4,990 um2. The 16 slices stand in one row of 448 um under the array, and each RBL fans out over 204 um. signoff/sense_slice.toml checks it on its own (`signoff run signoff/sense_slice.toml`): zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, C-only extraction, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is 0.73 ns at tt and 0.54 ns at ff_hot, and 1.12 ns at ss_cold against the project's 1 ns row.
+layout/sense_slice.py draws the slice by coordinates with klayout.db, from layout/trim_field.py (a trim field) and layout/latch_band.py (the latch band), on the primitives of layout/shapes.py. The slice is 14.0 um wide (4 column pitches) and 257.8 um tall. From the bottom: the threshold end with the first stage of the trim drivers, the XT field, the latch band, the XR field and the bitline end. The XT field is the XR field turned about the band's centre. Each field holds groups of four series units on shared plates, in rows either side of a corridor of met2 lines, with each group's switch cell beside its plates. Bits 0 and 1 stand in the last period, with bit 2's group beside them. The band holds the StrongARM latch, drawn once and turned for its threshold half, with the input pair between dummy stripes. The second driver stage stands above it, and the output latch and Q buffer below. SAE, PCHB, THB and CALB stay off the fields.
 
-Every group of trim units has its switches beside its M plates. The bottom row of the field holds bits 0 to 2, whose fingers stand in a strip across the slice between each group's two units. Every other row holds one bit, whose fingers stand in a cell in a device column between the row's inner column and the axis, so a row's M net is its plates, the met3 between them and a few um to the cell. The extracted slice meets the trim step at every corner, but the span only at tt and ss_cold. With its layout key in a scratch copy of signoff/ridge_sense.toml the trim bench gives:
+The 16 slices stand in one sense row of 224 um under the array, and each RBL fans out over 98.75 um (cells/ridge_sense.py carries these loads). signoff/sense_slice.toml checks the slice on its own: zero DRC errors on both decks, an LVS match against cells/sense_slice.spice, and the planted open trim unit caught by LVS. Its decision time, SAE to Q with 20 mV at the input, is in the results table. signoff/ridge_sense.toml gives the slice its layout key, and every bench that lists sense_slice simulates the extracted slice. `make extracted` writes that view: Magic's C-only extraction through `signoff extract`, with the parallel fingers merged into devices with m (layout/merge_fingers.py). Small couplings are not lumped. Lumping them was measured on the first drawing, and it saved under a minute of a macro run while moving the trim span (doc/failures.md, Simulation time).
 
-| Corner | Span (mV, at least 60) | Largest step (mV, at most 4) |
-|---|---|---|
-| tt | 61.6 | 2.76 |
-| ff_hot | 56.1 | 2.36 |
-| ss_cold | 61.2 | 2.56 |
-| sf_cold | 49.3 | 2.22 |
-| fs_hot | 50.4 | 2.08 |
+Extracted wiring, first drawing against second (`signoff extract signoff/sense_slice.toml`, first drawing at 32e598b, second at b5a2c2b):
 
-A decision at tt draws 624 fJ reading either value instead of 507 and 391 fJ. An off unit stays in series with its floating M and NR wiring (22 fF on bit 5's M net and 18 fF on NRR), and that wiring still takes much of the span. XR and XT each carry about 38 fF, which the schematic's node budget lacks and which slows the decision.
+| Net or figure | Plan's target | First drawing | Second drawing |
+|---|---|---|---|
+| XR and XT | at most 12 fF each | 38.4 and 39.1 fF | 49.5 and 50.0 fF |
+| SAE in the slice | at most 10 fF | 38.7 fF | 7.2 fF |
+| Tail | at most 2 fF | 8.0 fF | 2.6 fF |
+| NRR and NRT | from the draft | 18.3 fF each | 26.1 and 26.6 fF |
+| Bit 5's M nets, RBL side | from the draft | 21.9 fF | 18.5 fF, 8 groups of 2.3 fF |
+| All wiring | at most 250 fF | 532 fF | 685 fF |
+| Area | at most 4,000 um2 | 4,990 um2 (28 x 178.2 um) | 3,614 um2 (14.0 x 257.8 um) |
+| Sense row and RBL fan-out | at most half | 448 um and 204 um | 224 um and 98.75 um |
 
-The steps now leave room for a stronger trim. With a 2.5 um input pair instead of 3.5 um the drawn slice gives a span of 60.2 to 75.9 mV and steps of at most 3.27 mV at the five corners, but the schematic's step then reaches 6.65 mV at ss_cold. `make extracted` writes the extracted slice with its parallel fingers merged (layout/merge_fingers.py), so that the macro can run on 16 drawn slices. At tt it then reads every bit right, with a read access of 1.69 ns, but draws 3.69 mW against the 3.0 mW limit. SAE carries 38.7 fF of wiring in each slice and the SAE chain takes 1.03 mW instead of 0.62, yet with SAE's and the integrating nodes' couplings to the rails taken out of the netlist the macro still draws 3.47 mW, so the trim units' floating nets and the drawn devices hold most of the excess. The project's configuration therefore still judges the schematic, and the item is open in signoff/pending. doc/failures.md ("Drawn sense slice") has the runs.
+The integrating nodes miss their target. Of XR's 49.5 fF, 19 fF couples X to the units' own middle plates and 7.5 fF to their G plates, both in parallel with the units' own MIMs. 15.8 fF goes to VSS, mostly from the field: the band adds only about 3 fF to each node (Magic on the band alone). The tail is 6.9 um wide for the decision at ss_cold, and carries 2.6 fF. The whole wiring misses as well: the six enable lines run the field's length side by side (111 fF among them, static in a read) and the rails couple 126 fF to each other. SAE, the area, the sense row and the fan-out meet their targets.
+
+What the drawing taught (doc/failures.md, "Second drawing of the sense slice"):
+
+- X strapped across the corridor in every row crossed the input nine times, which took the span. X now climbs both edges of the slice and crosses once, at the band.
+- Q beside TH in the XT field coupled each change of Q onto TH, and the restore carried it into VREF. The threshold then held up to 1.5 mV of the last two decisions, and trip searches could not converge. Q now runs under the plates, 3.4 um from TH.
+- The extracted nodes slowed the decision to 1.2 ns at ss_cold. The circuit pays for it with a 6.9 um tail and a wider output path.
+- The tail's overdrive buys span, but the off units' floating node makes the low bits worth less a unit than bit 4's groups. Every strength that meets the span at sf_cold then takes the 15 to 16 step past 4 mV, so trim_lsb stays open in signoff/pending.
 
 ![Sense slice layout](doc/sense_slice_layout.png)
 
@@ -189,14 +203,14 @@ The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shor
 
 ## CI run time
 
-The clean-clone CI run of commit fb24611 took 56.5 minutes on 8 cores and 403 CPU minutes, against the 30 minutes that we aim for. The spec check took 47.3 minutes, the three planted faults 7.6 minutes and the sense slice's own configuration under a minute. A second clean-clone run, of commit 2686f30, gave identical figures in 48.0 minutes and 340 CPU minutes (spec 40.1, faults 6.5), so the length moves by several minutes with the machine's load alone. The clean-clone run of ff02a0d, with the redrawn slice, gave the same spec figures again in 50.4 minutes and 356 CPU minutes (spec 42.0, faults 7.0).
+The clean-clone CI run of ff0c67a, the first with the extracted slice in signoff/ridge_sense.toml, took 57.9 minutes on 8 cores with nothing else running: the spec check 47.3 minutes and the three planted faults 10.0 minutes. It stopped there, before signoff/sense_slice.toml and the plots, because the pending list did not yet hold the rows that miss. CI_FINAL_LINE The schematic slice's runs took 48 to 57 minutes (fb24611, 2686f30, ff02a0d), against the 30 minutes that the specification aims for and the 45 minutes that the issue allowed.
 
-The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. At tt it takes 11,157 time points (2,556 of them rejected) and 48,590 Newton iterations, about 19 ms each in device evaluation and 3 ms in KLU, 21.8 minutes of one core on its own (`rusage` appended to the macro deck of an earlier CI run). Five of them beside the other benches took 31 to 35 minutes each in the run above, the cold corners longest. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
+The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. With the schematic slice it took 21.8 minutes of one core at tt on its own (11,157 time points, 2,556 of them rejected, 48,590 Newton iterations; `rusage` appended to the macro deck of an earlier CI run). With the extracted slice a run at tt took 23.3 minutes on its own and one at ss_cold 25.8 to 26.8 minutes (first drawing), and the five took 29.5 to 35.0 minutes each beside the other benches in the run of ff0c67a, sf_cold longest. The macro's time-out is 60 minutes, 1.7 times that. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
 
 What has been cut so far:
 
-- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in the run above, and 1.5 minutes at tt on its own.
-- The trim bench counts the first cycle at each code as a bound of its bracket, which takes it from 102 to 87 cycles at tt with trip points within 0.2 mV of before.
+- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in that of ff02a0d, and 1.5 minutes at tt on its own.
+- The trim bench's first cycle at each code only sets the push, since the enable lines' step reaches TH through the restore at that decision. A search then takes up to 16 cycles, with each push chosen from the last cycle that followed the same two decisions, so a drifting input is tracked instead of searched again.
 - The offset bench stops the untrimmed search, which is only reported, at 0.8 mV and starts the trimmed one 3 mV out, 31 to 33 cycles a sample instead of 34.
 - ngspice's device bypass took a fifth off a slice bench but stopped latches from resolving at sf_cold, so it is not used (doc/failures.md, Simulation time).
 - Looser Newton tolerances took 4% off the macro at tt, a larger trtol nothing, and Gear integration made it a third slower, so the macro's options stay as they are (doc/failures.md, Simulation time).

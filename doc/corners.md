@@ -45,6 +45,17 @@ signoff sim -j 1 signoff/crossings/ridge_sense_crossings.toml offset standby --c
 
 Figures in bold miss their limit. The write margin at the other temperature is 509.7 mV at ss_cold and ss_cold_rc_low (85 C), 612.7 mV at ff_hot_low_supply (-40 C) and 831.7 mV at ff_hot_rc_high (-40 C).
 
+## The extracted slice
+
+The trim was run again at the three crossings on the drawn slice of b5a2c2b, extracted, as every bench that lists the sense slice now simulates it (`signoff sim -j 1 signoff/crossings/ridge_sense_crossings.toml trim --corner CORNER --samples 0`). The other figures above were not run again: hold, write and write_race hold no part of the sense path, and read, standby and offset were not rerun.
+
+| Figure | Limit | ff_hot_low_supply | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|
+| Trim span (trim.span_mv) | at least 60 mV | **53.8** | **42.5** from the trips; no value | 139.6 from the trips; no value |
+| Trim step (trim.lsb_mv) | at most 4 mV | 2.62 | 2.63 from the trips | **6.40** from the trips |
+
+At ss_cold_rc_low the search at code 15 ended 1.21 mV wide and at ff_hot_rc_high the one at code 63 crossed by 0.19 mV, so the bench gave no value there; the figures are from the trips that converged. On the extracted slice the span is short at both low-MIM crossings and the step long at the high one, by more than on the schematic.
+
 ## Findings
 
 Cells hold and write at every crossing, unselected wordlines stay near 1 mV, and the slice reads both values with at least 110.9 mV of margin at the sense instant. Calibration trims every offset sample to 3.98 mV or less. The MIM corner moves the trim past its rows at both passive crossings, and the standby stretch row misses at both fast crossings.

@@ -28,54 +28,54 @@ A read and a write of the same row in one cycle give undefined Q. Input setup an
 
 ## Performance
 
-Every figure below is from the clean-clone CI run of commit fb24611 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads, "transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" means the read-path model with parameters from the same run's transistor benches.
+Every figure below is from the clean-clone CI run of commit ff0c67a (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. That run ended SIGNOFF FAIL only because the pending list did not yet hold the rows that miss; nothing that is simulated changed after it. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads. "Extracted slice" means the drawn sense slice extracted by Magic with C-only parasitics and its fingers merged, which every bench that lists the slice simulates. "Transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" the read-path model with parameters from the same run's transistor benches.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Bit errors, pattern written and read back, typical alone | 0 | 0 | tt | transistors with logic |
-| Bit errors, pattern written and read back | 0 | 0 | every corner | transistors with logic |
-| Read access, clock to valid Q | at most 3.0 ns | 1.751 ns | ss_cold | transistors with logic, schematic slice |
-| Calibration done after reset | at most 40 cycles | 14 cycles | every corner | transistors with logic |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 4.23 mV | ff_hot sample 11 | schematic |
-| Sense offset before calibration, 12 samples a corner | reported | 36.5 mV | ff_hot sample 3 | schematic |
-| Trim span, the smaller sign | at least 60 mV | 76.4 mV | sf_cold | schematic |
-| Trim step, largest across the carries (project row) | at most 4 mV | 3.26 mV | tt | schematic |
+| Bit errors, pattern written and read back, typical alone | 0 | 0 | tt | transistors with logic, extracted slice |
+| Bit errors, pattern written and read back | 0 | 0 | every corner | transistors with logic, extracted slice |
+| Read access, clock to valid Q | at most 3.0 ns | 2.263 ns | ss_cold | transistors with logic, extracted slice |
+| Calibration done after reset | at most 40 cycles | 14 cycles | every corner | transistors with logic, extracted slice |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 9.62 mV (missed) | ff_hot sample 3 | extracted slice; 6 of 60 samples gave no value |
+| Sense offset before calibration, 12 samples a corner | reported | no value in 6 samples | | extracted slice |
+| Trim span, the smaller sign | at least 60 mV | 61.51 mV | sf_cold | extracted slice |
+| Trim step, largest across the carries (project row) | at most 4 mV | 4.93 mV (missed) | tt | extracted slice |
 | Hold SNM, 30 samples a corner | at least 200 mV | 474.6 mV | sf_cold sample 18 | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 415.7 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 2.941 mW | tt | transistors with logic |
-| Read bit-error rate at the 3.0 ns access (stretch) | at most 1e-9 | 7.1e-10 | fs_hot | model |
-| Standby current (stretch) | at most 2 uA | 35.1 uA (missed) | ff_hot | schematic |
-| Model against transistors, RBL margin at the sense instant | at most 10% | 1.41% | tt | model and schematic |
-| Read-0 margin less residual and three sigmas (project row) | at least 40 mV | 88.3 mV | ss_cold | model |
-| Read-1 margin less residual and three sigmas (project row) | at least 40 mV | 109.7 mV | fs_hot | model |
-| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 202.4 mV | fs_hot sample 12 | schematic |
-| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 98.6 mV | fs_hot sample 7 | schematic |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 3.961 mW (missed) | tt | transistors with logic, extracted slice |
+| Read bit-error rate at the 3.0 ns access (stretch) | at most 1e-9 | 5.2e-10; no value at ss_cold | fs_hot | model |
+| Standby current (stretch) | at most 2 uA | 52.4 uA (missed) | ff_hot | transistors, extracted slice |
+| Model against transistors, RBL margin at the sense instant | at most 10% | 5.35% | tt | model and extracted slice |
+| Read-0 margin less residual and three sigmas (project row) | at least 40 mV | 92.2 mV; no value at ss_cold | sf_cold | model |
+| Read-1 margin less residual and three sigmas (project row) | at least 40 mV | 112.5 mV; no value at ss_cold | fs_hot | model |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 217.3 mV | fs_hot sample 5 | extracted slice |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 93.7 mV | fs_hot sample 7 | extracted slice |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot sample 9 | schematic |
-| Offset after a move across temperature and supply, codes held (project row) | at most 5 mV | 2.25 mV | tt sample 2 | schematic |
-| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | schematic |
+| Offset after a move across temperature and supply, codes held (project row) | at most 5 mV | 22.33 mV (missed) | tt sample 1 | extracted slice |
+| Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
 | Calibration testbench failures, Icarus and Verilator | 0 | 0 | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | logic |
 | Routing violations of ridge_cal | 0 | 0 | | routed logic |
 | Setup slack of ridge_cal at 200 MHz, 5% derate | at least 0 ns | 0.108 ns | ss_100C_1v60 | routed logic |
 | Hold slack of ridge_cal | at least 0 ns | 0.149 ns | ff_n40C_1v95 | routed logic |
-| Slice decision time, SAE to Q with 20 mV at the input (project row) | at most 1.0 ns | 1.12 ns (missed) | ss_cold | extracted slice |
+| Slice decision time, SAE to Q with 20 mV at the input (project row) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time comes from `signoff run signoff/sense_slice.toml` in the clean-clone CI run of ff02a0d, on the drawn slice extracted with C-only parasitics. Every other transistor figure comes from the schematics, because the extracted slice does not yet hold the trim span or the power limit (see the known limits).
+The slice's decision time comes from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot), on the drawn slice extracted with C-only parasitics. The model's margins and the bit-error rate have no value at ss_cold, where the model bench's trip search at code 32 ended 1.16 mV wide. Every row that misses is open in signoff/pending with its figure. The schematic slice met every row in the clean-clone CI run of fb24611.
 
 ## Power
 
-Power at tt is 2.941 mW with a read and a write of a checkerboard every cycle (macro at tt). It splits by supply ammeter as follows.
+Power at tt is 3.961 mW on the extracted slice with a read and a write of a checkerboard every cycle (macro at tt), against 3.0 mW. It splits by supply ammeter as follows.
 
-| Part | Power |
-|---|---|
-| 16 sense slices with their bitline and threshold restore | 1.690 mW |
-| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.620 mW |
-| Write path (write decoder and 16 write drivers) | 0.462 mW |
-| Read decoder and read wordlines | 0.103 mW |
-| Reference ladder | 0.039 mW |
-| Array | 0.026 mW |
+| Part | Extracted slice (ff0c67a) | Schematic slice (fb24611) |
+|---|---|---|
+| 16 sense slices with their bitline and threshold restore | 2.635 mW | 1.690 mW |
+| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.693 mW | 0.620 mW |
+| Write path (write decoder and 16 write drivers) | 0.463 mW | 0.462 mW |
+| Read decoder and read wordlines | 0.103 mW | 0.103 mW |
+| Reference ladder | 0.040 mW | 0.039 mW |
+| Array | 0.027 mW | 0.026 mW |
 
-The split is from the per-supply ammeters of the macro at tt in the same CI run. ridge_cal's own power after CAL_DONE is not in these figures, because the macro simulates it as logic.
+The split is from the per-supply ammeters of the macro at tt in each CI run. ridge_cal's own power after CAL_DONE is not in these figures, because the macro simulates it as logic. A drawn slice draws 770 and 669 fJ a decision reading 1 and 0 at tt (read bench on the slice of b7062be), against 507 and 381 fJ on the schematic: its integrating nodes carry 49.5 fF of wiring each, and the 6.9 um tail and the 3 um node resets that the decision time and the trim need add to the charge of every decision.
 
 ## Calibration
 
@@ -85,18 +85,20 @@ The trim code is offset binary. Bit k switches 2^k units, each three 1 x 1 um ca
 
 ## Sleep and wake
 
-SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VREF rises to VDD, and the standby current at ff_hot is 35.1 uA. By supply pin it is 24.7 uA in the 16 sense slices, 5.0 uA in the write path, 2.5 uA in the SAE chain, 1.8 uA in the read decoder, 0.95 uA in the array and 0.05 uA in the ladder (standby bench at ff_hot). Nothing but the ladder is gated. After SLEEP falls, RE must stay low for 8 cycles while VREF settles. The macro bench sleeps for 3 cycles, wakes for 8 with a write in the first, and then reads back with no error at every corner.
+SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VREF rises to VDD, and the standby current at ff_hot is 52.4 uA on the extracted slice. By supply pin it is 42.7 uA in the 16 sense slices, 5.0 uA in the write path, 1.8 uA in the SAE chain, 1.8 uA in the read decoder, 0.95 uA in the array and 0.10 uA in the ladder (standby bench at ff_hot, CI run of ff0c67a). Nothing but the ladder is gated. After SLEEP falls, RE must stay low for 8 cycles while VREF settles. The macro bench sleeps for 3 cycles, wakes for 8 with a write in the first, and then reads back with no error at every corner.
 
 ## Known limits
 
-- Power at tt is within the specification's 3.0 mW but short of the 10% margin aimed for (2.7 mW). The sense slices take 1.69 mW of it.
-- The drawn slice does not yet stand in for the schematic. Extracted, the trim span is 49.3 to 61.6 mV against 60 mV, because the wiring of the floating trim-unit plates and of the integrating nodes adds capacitance that the schematic lacks, and its decision takes 1.12 ns at ss_cold against the project's 1.0 ns. A 2.5 um input pair would bring the drawn slice's span to 60.2 mV or more, but with 16 drawn slices the macro draws 3.69 mW at tt, over the 3.0 mW limit, in wiring that swings with every decision. Read access is therefore judged on the schematic slice with the floor plan's wire loads.
-- At the MIM corners crossed with the transistor corners (run outside CI), the trim step reaches 5.37 mV at ff_hot with high-value capacitors and the span falls to 54.0 mV at ss_cold with low-value capacitors.
-- The standby current misses its stretch limit (35.1 uA at ff_hot). The sense slices leak 24.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
+- On the extracted slice, power at tt is 3.961 mW against 3.0 mW; the 16 sense slices take 2.635 mW of it.
+- On the extracted slice, calibration leaves 5.6 to 9.6 mV of offset (54 of 60 samples; the other 6 give no value), and 22.3 mV after the move across temperature and supply. The residual has one sign: calibration balances the latch with both inputs at VREF, 6 to 9 mV from where a read trips with the RBL pulled down from VDD.
+- On the extracted slice the trim's 15 to 16 step is 4.93 mV at tt against the project's 4 mV, while the span holds 61.5 mV at sf_cold.
+- The model's margins and the bit-error rate have no value at ss_cold on the extracted slice, where one of the model bench's trip searches ends 1.16 mV wide.
+- At the MIM corners crossed with the transistor corners (run outside CI, extracted slice of b5a2c2b), the trim span is 53.8 mV at ff_hot_low_supply and about 42.5 mV at ss_cold_rc_low, and the 15 to 16 step about 6.4 mV at ff_hot_rc_high (doc/corners.md).
+- The standby current misses its stretch limit (52.4 uA at ff_hot on the extracted slice). The sense slices leak 42.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
 - After CAL_DONE, ridge_cal's one flip-flop on the free-running clock and its clock gate draw 12.5 uW at ss_100C_1v60 (report_power on the routed design of the third flow attempt, whose clocking of these two cells the final design keeps), above the plan's 0.01 mW for the calibrated logic.
 - The latch noise (1.08 mV rms at tt) is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-The specification's rows among these, and the drawn slice, are open in the project's pending list with their figures.
+The specification's rows among these are open in the project's pending list with their figures.
 
 ## Plots
 

@@ -110,8 +110,10 @@ The second drawing (layout/sense_slice.py with layout/trim_field.py and layout/l
 - **The decision at ss_cold.** On attempt 3 it took 1.225 ns against 1 ns. Measured from SAE: X at 0.9 V after 0.26 ns, OUTR at half supply after 0.55, OUTRB after 0.72, QS after 0.86, QSB after 1.03 and Q after 1.225 ns. What-ifs: without XR's and XT's capacitance to the rails 1.147 ns, without all of theirs 1.058 ns, without Q's 1.172 ns, so the circuit and not the wiring was short. On the netlist with the devices resized (the schematic beside it resized to match): the Q buffer and its dummy doubled with XSN1 and XRN1 at 0.84 um 1.183 ns, with the tail doubled as well 1.034 ns, tripled 0.999 ns; with the tail tripled and a 3.0 um pair 0.992 ns, a 3.5 um pair 1.009 ns; adding XOUTRP and XOUTTP at 1.26 um and all NOR NMOS at 0.84 um 0.968 ns. The NOR's PMOS stay at 1.68 um, as wide as the row's well allows.
 - **Attempt 4, a 6.9 um tail and the output path resized (kept).** Drawn as three 1.15 um fingers a half under the p row's SAE gates, with the pair at 3.0 um: 0.964 ns at ss_cold, 0.643 at tt and 0.479 at ff_hot. The tail's overdrive strengthens the trim: with the 2.5 um pair the span became 87.3 / 3.78 at ff_hot and 73.1 / 4.34 at sf_cold with a doubled tail, 101.7 / 4.75 and 83.2 / 4.37 with a tripled one.
 - **The threshold remembered the last decisions (mended).** In the XT field Q ran one met2 track from TH's met3 input, 0.44 fF of coupling in Magic's extraction. Each change of Q then reached VREF through the next restore, and TH at the SAE instant carried 1.1 to 1.5 mV of the last two decisions: the trim searches at ff_hot and sf_cold ended 1.04 to 1.44 mV wide, and neither a search keyed on the last decision nor one keyed on the last two could place a cycle inside the bracket. A widened VSS line between the two left Magic's figure at 0.44 fF. Without that one capacitance in the netlist every search ended 0.1 to 0.3 mV wide at sf_cold. Fix: Q runs down the XT field under the left groups' plates, 3.4 um from TH, with met2 jogs in the field's margins; its coupling to TH is gone from the extraction, and the searches end at most 0.30 mV wide at all five corners. With Q 4.7 fF lighter the decision at ss_cold came to 0.897 ns with the 3.0 um pair and 0.890 ns with 3.5 um.
-- **Attempt 5 at the step, the pair at 3.5 um (kept).** With the 3.0 um pair the spans were 96.0 to 97.6 at tt, 91.9 at ss_cold, 87.3 at ff_hot, 74.0 at sf_cold and 77.9 at fs_hot, but the largest steps 5.75, 4.66, 6.37, 3.78 and 3.47 mV. With 3.5 um: 88.6 / 5.69 at tt, 82.2 / 5.20 at ff_hot and 67.3 / 3.50 at sf_cold (b7062be, SAE at 17.2 fF). The largest step is at the 15 to 16 carry, about two mean steps: from code 0 bits 0 to 3 (15 units) move the trip 35.6 mV at tt and bit 4 (16 units) 41.2 mV, so a unit of the low bits is worth about 8% less than one of bit 4's groups. The low bits carry a cell's fixed M wiring on fewer units (bit 0's M net is 2.0 fF for one unit, a group's 2.2 fF for four), and an off unit's weight falls with the floating capacitance around it. Every strength that keeps 60 mV at sf_cold carries that carry past 4 mV, so trim_lsb stays open (signoff/pending); equalising the M wiring a unit across the bits is the next step.
-- **Power.** A slice now draws 770 and 669 fJ a decision reading 1 and 0 and the SAE chain 2588 fJ a cycle (read bench at tt, b7062be), against 624 fJ on the first drawing and 507, 381 and 2214 fJ on the schematic. XR and XT carry 49 fF each, and the tail's gate adds 7 fF to each slice's SAE pin (24.8 fF by charge). The macro's figure and its three attempts are in the power row below.
+- **Attempt 5 at the step, the pair at 3.5 um (not kept).** With the 3.0 um pair the spans were 96.0 to 97.6 at tt, 91.9 at ss_cold, 87.3 at ff_hot, 74.0 at sf_cold and 77.9 at fs_hot, but the largest steps 5.75, 4.66, 6.37, 3.78 and 3.47 mV. With 3.5 um: 88.6 / 5.69 at tt, 82.2 / 5.20 at ff_hot and 67.3 / 3.50 at sf_cold (b7062be, SAE at 17.2 fF). The largest step is at the 15 to 16 carry, about two mean steps: from code 0 bits 0 to 3 (15 units) move the trip 35.6 mV at tt and bit 4 (16 units) 41.2 mV, so a unit of the low bits is worth about 8% less than one of bit 4's groups. The low bits carry a cell's fixed M wiring on fewer units (bit 0's M net is 2.0 fF for one unit, a group's 2.2 fF for four), and an off unit's weight falls with the floating capacitance around it. Every strength that keeps 60 mV at sf_cold carries that carry past 4 mV, so trim_lsb stays open (signoff/pending); equalising the M wiring a unit across the bits is the next step.
+- **Attempt 6, resets that leave no trace of the last decision (kept).** With XNRR and XNRT at 2 um instead of 1 um (the 3.5 um pair), the carries came down to 3.91 mV at tt (31 to 32) and 3.90 mV at ff_hot (15 to 16), but the span fell to 80.9 mV at tt and 59.4 mV at sf_cold, and one search at ff_hot still crossed by 0.25 mV. Adding XRXR and XRXT at 3 um instead of 1.5 um: 58.7 mV at sf_cold; with a 3.25 um pair as well, 61.6 mV at sf_cold and 3.96 mV at tt. The NR node of the drawn slice (26 fF and the off M nets) did not come back to VDD within the cycle with 1 um, and what it kept bent the carries. Kept at b5a2c2b, with the pair at 3.0 um and the SAE pin measured again at 29.0 fF: span 84.2, 81.7, 73.6, 61.5 and 70.8 mV and largest step 4.93 (15 to 16), 3.94, 3.58, 3.30 and 3.17 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, every search at most 0.30 mV wide; decision 0.898 ns at ss_cold, 0.602 at tt and 0.447 at ff_hot. The span holds, and trim_lsb stays open on the tt carry.
+- **Trimmed offset on the extracted slice (open).** The offset bench at tt on b5a2c2b, samples 1 and 2: before calibration 34.8 and -9.3 mV, after it -8.2 mV (code 17) and -6.4 mV (code 33); the first sample's search before calibration also ended 1.09 mV wide. On b7062be, 11 samples at tt in a clean-clone CI run that was stopped early gave 6.5 to 9.7 mV after calibration. On the schematic the worst was 4.23 mV (clean-clone CI of fb24611). The residual has one sign, so calibration, with both inputs from VREF, balances the latch 6 to 8 mV from where a read trips, with the RBL pulled down from VDD. The 6.9 um tail that the decision needs kicks both inputs harder at the decision than the schematic's 2.3 um, so the two conditions part further. Open in signoff/pending.
+- **Power.** A slice now draws 770 and 669 fJ a decision reading 1 and 0 and the SAE chain 2588 fJ a cycle (read bench at tt, b7062be), against 624 fJ on the first drawing and 507, 381 and 2214 fJ on the schematic. XR and XT carry 49 fF each, and the tail's gate adds 7 fF to each slice's SAE pin (24.8 fF by charge). In the macro at tt (clean-clone CI run of ff0c67a) the second drawing draws 3.961 mW: sense slices 2.635, SAE chain 0.693, write path 0.463, read decoder 0.103, ladder 0.040 and array 0.027 mW, against 3.695 mW on the first drawing and 2.941 mW on the schematic. SAE's own wiring fell from 38.7 to 7.2 fF a slice and the sense row halved, but the slices' decisions cost more than those levers saved. Power stays open in signoff/pending; no third drawing was run in the macro.
 
 ## Integration
 
