@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ridge_sense import model, sense_deck, trip  # noqa: E402
+from ridge_sense import core_deck, model, sense_deck, trip  # noqa: E402
 
 # MISMATCH SAMPLES
 # signoff draws a mismatch sample by setting MC_MM_SWITCH=1 and the seed in its header. The bench
@@ -262,6 +262,10 @@ def main():
     line = bitline(vdd, header, netlist, folder, vdd - STACK_DROP_V)
     frequency, density = noise(vdd, header, netlist, folder)
     untrimmed, step = offsets(vdd, header, netlist, folder)
+    try:
+        core = core_deck.run(vdd, header, netlist, folder, ROOT, "model")
+    except core_deck.CoreError as error:
+        fail(str(error))
 
     try:
         capacitance = line["capacitance_ff"]
@@ -283,6 +287,9 @@ def main():
         guarded = model.guarded_margins(margins, bias, sigmas)
         ber = model.bit_error_rate(margins, bias, sigmas)
         error = model.agreement_pct(margins, (read0["margin_mv"], read1["margin_mv"]))
+        # The core's margins are read with D still, so its run has no write coupling.
+        core_error = model.agreement_pct(model.mean_margins(line["threshold_mv"], swing, kick, leak0, 0.0),
+                                         (core["margin0_mv"], core["margin1_mv"]))
         residuals = [model.sar_residual_mv(value, step) for value in untrimmed]
         spread_offset = model.offset_sigma_mv(untrimmed)
     except model.ModelError as problem:
@@ -300,7 +307,11 @@ def main():
     print(f"margin0_mv = {guarded[0]:.2f}")
     print(f"margin1_mv = {guarded[1]:.2f}")
     print(f"ber = {ber:.3g}")
+    print(f"core read path: margins {core['margin0_mv']:.1f} and {core['margin1_mv']:.1f} mV, threshold "
+          f"{core['threshold0_mv']:.1f} and {core['threshold1_mv']:.1f} mV below VDD, RWL 10% and 90% at "
+          f"{core['rwl10_ns']:.3f} and {core['rwl90_ns']:.3f} ns, SAE at {core['sae_ns']:.3f} ns", file=sys.stderr)
     print(f"margin_error_pct = {error:.2f}")
+    print(f"core_margin_error_pct = {core_error:.2f}")
 
 
 if __name__ == "__main__":
