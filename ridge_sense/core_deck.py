@@ -11,6 +11,7 @@ carries 10 fF. D holds still while the margins are read, then toggles in the las
 the write bitlines' steps while the RBL floats.
 """
 
+import math
 import re
 from pathlib import Path
 
@@ -177,6 +178,8 @@ def _fields(text):
             found[name] = float(value)
         except ValueError:
             raise CoreError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise CoreError(f"{name} is not finite: {value!r}")
     return found
 
 

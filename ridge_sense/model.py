@@ -144,21 +144,29 @@ def kick_mv(ratio, vdd):
     return _finite(ratio, "kick ratio") * _positive(vdd, "VDD") * 1000
 
 
-def mean_margins(threshold_mv, swing1_mv, kick, leak0_mv, coupling):
+def mean_margins(thresholds_mv, swing1_mv, kick, leak0_mv, coupling):
     """(read-0, read-1) margins at the sense instant, swing minus threshold, with no offset.
 
-    The precharge and threshold switches are the same device on matched loads, so their turn-off
-    charge is common to both inputs and drops out. The wordline kick raises the RBL in both reads.
-    The write coupling takes its harmful sign for each polarity.
-        margin0 = (VDD - VREF) + kick - leak0 - |coupling|
-        margin1 = swing1 - (VDD - VREF) - kick - |coupling|
+    thresholds_mv holds, for the slices reading 0 and those reading 1, how far below VDD the
+    threshold node sits when its switch opens: the level that the threshold capacitors sample from
+    VREF, below the ladder's tap by what the switches' kicks leave on it. The precharge and threshold
+    switches are the same device, so their turn-off charge is taken as common to both inputs. The
+    wordline kick raises the RBL in both reads. The write coupling takes its harmful sign for each
+    polarity.
+        margin0 = (VDD - TH0) + kick - leak0 - |coupling|
+        margin1 = swing1 - (VDD - TH1) - kick - |coupling|
     """
-    threshold = _positive(threshold_mv, "threshold below VDD")
+    try:
+        threshold0, threshold1 = thresholds_mv
+    except (TypeError, ValueError):
+        raise ModelError(f"thresholds must be a read-0 and a read-1 figure, not {thresholds_mv!r}") from None
+    threshold0 = _positive(threshold0, "read-0 threshold below VDD")
+    threshold1 = _positive(threshold1, "read-1 threshold below VDD")
     swing = _finite(swing1_mv, "read-1 swing")
     kick = _finite(kick, "wordline kick")
     leak = _finite(leak0_mv, "read-0 leakage droop")
     harm = abs(_finite(coupling, "write coupling"))
-    return threshold + kick - leak - harm, swing - threshold - kick - harm
+    return threshold0 + kick - leak - harm, swing - threshold1 - kick - harm
 
 
 # OFFSET AND TRIM

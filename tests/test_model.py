@@ -116,10 +116,21 @@ def test_wordline_kick():
 
 
 def test_mean_margins_of_known_terms():
-    assert model.mean_margins(125.0, 480.0, 2.0, 1.0, -3.0) == pytest.approx((123.0, 350.0))
-    assert model.mean_margins(125.0, 480.0, 2.0, 1.0, 3.0) == pytest.approx((123.0, 350.0))
+    assert model.mean_margins((125.0, 125.0), 480.0, 2.0, 1.0, -3.0) == pytest.approx((123.0, 350.0))
+    assert model.mean_margins((125.0, 125.0), 480.0, 2.0, 1.0, 3.0) == pytest.approx((123.0, 350.0))
     with pytest.raises(model.ModelError):
-        model.mean_margins(125.0, "garbage", 2.0, 1.0, 3.0)
+        model.mean_margins((125.0, 125.0), "garbage", 2.0, 1.0, 3.0)
+
+
+def test_each_polarity_takes_its_own_threshold():
+    assert model.mean_margins((130.0, 135.0), 480.0, 2.0, 1.0, 0.0) == pytest.approx((131.0, 343.0))
+
+
+def test_a_single_or_negative_threshold_fails():
+    with pytest.raises(model.ModelError, match="read-0 and a read-1"):
+        model.mean_margins(125.0, 480.0, 2.0, 1.0, 0.0)
+    with pytest.raises(model.ModelError, match="must be positive"):
+        model.mean_margins((125.0, -1.0), 480.0, 2.0, 1.0, 0.0)
 
 
 # OFFSET AND TRIM
