@@ -143,3 +143,8 @@ A third round read the plan's section on the drawn slice against the specificati
      - Minor
      - The time-out is set from a measured cold run on the extracted slice, and lumping small couplings was measured and not used.
      - The macro bench's minutes in signoff/ridge_sense.toml and the README's CI run time, from the clean-clone CI run.
+   * - D6
+     - Model terms and check came from a one-slice bench with stand-ins for row driver and VREF load: 37% off the core's read-1 margin at tt.
+     - Serious
+     - Terms and check from the core's read path.
+     - Rows model_agreement and model_agreement_core.

@@ -239,7 +239,8 @@ def run(vdd, header, netlist, folder, root, bench):
     """Writes and runs the core deck, and returns its figures."""
     deck = sense_deck.write_deck(folder, "core_read", "read path as the core builds it, row 0 read every cycle",
                                  header, netlist, circuit(root), control(vdd))
-    log = sense_deck.run_checked(deck, bench)
+    # 12.4 minutes at ss_cold beside four other runs (the model bench at 6bc70d0)
+    log = sense_deck.run_checked(deck, bench, minutes=40)
     try:
         return figures(log, vdd)
     except CoreError as error:

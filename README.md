@@ -45,16 +45,17 @@ The figures in the table are from the clean-clone CI run of commit ff0c67a (`bas
 | Standby current (stretch) | at most 2 uA | 52.4 uA (missed) | ff_hot | transistors, extracted slice |
 | Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 217.3 mV | fs_hot sample 5 | extracted slice |
 | Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 93.7 mV | fs_hot sample 7 | extracted slice |
-| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 112.5 mV; no value at ss_cold | fs_hot | model, extracted slice |
-| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 92.2 mV; no value at ss_cold | sf_cold | model, extracted slice |
-| Model against transistors at tt | at most 10% | 5.35% | tt | model and extracted slice |
-| Read bit-error rate (stretch) | at most 1e-9 | 5.2e-10; no value at ss_cold | fs_hot | model |
+| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 50.5 mV; no value at ss_cold | fs_hot | model, core read path, extracted slice |
+| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 112.8 mV; no value at ss_cold | fs_hot | model, core read path, extracted slice |
+| Model against transistors at tt | at most 10% | 3.76% | tt | model and core read path, extracted slice |
+| Model against the read path as the core builds it at tt (project row) | at most 10% | 3.76% | tt | model and core read path, extracted slice |
+| Read bit-error rate (stretch) | at most 1e-9 | 1.0e-6 (missed); no value at ss_cold | fs_hot | model, core read path |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot sample 9 | schematic |
 | Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 22.33 mV (missed) | tt sample 1 | extracted slice |
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
 | Slice decision time, SAE to Q with 20 mV at the input (project row, signoff/sense_slice.toml) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
+The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (`signoff sim` of each corner at 6bc70d0; see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.4 and 288.6 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
 
 Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI run of ff0c67a):
 
@@ -127,26 +128,28 @@ The figures are from `python3 flow/cal_flow.py`, which takes 3 to 8 minutes with
 
 ## Read-path model
 
-benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with a read of the same slice, column and SAE chain. The terms are:
+benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with the margins of the read path as the core builds it. That read path (ridge_sense/core_deck.py) is ridge_sense's own netlist: the read decoder, the SAE chain, the ladder and all 16 extracted slices on the shared lines, the array with its column and row wires, and the core's wire loads, with the pins driven as the macro bench drives them and every trim code at 32. The write port is idle. Row 0 holds 0x5555 and every other row the inverse, so each unselected cell holds the value that hurts its column's read, and row 0 is read in every cycle: eight columns read 1 and eight read 0. The margins are the means over reads 8 to 11, once VREF moves by under 1 mV a read, and D then toggles for two more reads. The terms are:
 
-- the read stack's DC current over RBL and RWL, integrated on the RBL's small-signal capacitance along the measured RWL edge up to the measured SAE instant;
-- the threshold below VDD from the ladder, and the RWL kick through the read device's overlap;
+- from that read path: the RWL's 10% and 90% times and the SAE instant after the CLK rise, the time the RBL floats before SAE, the threshold that each polarity's slices hold when their switches open (below the ladder's tap by what the 16 switches' kicks leave on VREF), and the write bitlines' steps while the RBL floats;
+- the read stack's DC current over RBL and RWL, integrated on the RBL's small-signal capacitance along a straight RWL edge through those 10% and 90% times up to the SAE instant;
+- the RWL kick through the read device's overlap, from an AC run of one column and its slice;
 - the leakage of the 15 unselected cells, each storing the value that hurts the read;
-- the write bitlines' coupling to the RBL with a write of new data in the same cycle;
+- the write bitlines' coupling to the RBL, 0.4 fF each times its step;
 - the read stack's current over 32 mismatch draws;
-- the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from which the search's residual follows;
+- the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from the one-slice trim search, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins, with nothing subtracted, with the transistors' margins. Figures from the same CI run (the bench takes 1.5 minutes of one core at tt on its own, and 2.8 to 4.5 minutes a corner in CI):
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 6bc70d0, one corner each (9.3 minutes of one core at tt, of which the core run takes about 8):
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| margin0_mv (project row) | at least 40 mV | 104.6 | 88.3 | 118.2 | 90.1 | 94.1 |
-| margin1_mv (project row) | at least 40 mV | 245.2 | 161.2 | 344.8 | 354.6 | 109.7 |
-| ber (stretch) | at most 1e-9 | 2.4e-20 | 1.0e-11 | 4.0e-33 | 4.9e-22 | 7.1e-10 |
-| margin_error_pct | at most 10% at tt | 1.41 | 3.42 | 1.63 | 2.76 | 2.17 |
+| margin0_mv (project row) | at least 40 mV | 127.06 | no value | 132.24 | 119.65 | 112.82 |
+| margin1_mv (project row) | at least 40 mV | 184.09 | no value | 313.12 | 280.11 | 50.53 |
+| ber (stretch) | at most 1e-9 | 9.2e-17 | no value | 1.7e-30 | 5.3e-19 | 1.0e-6 (missed) |
+| margin_error_pct | at most 10% at tt | 3.76 | no value | 2.58 | 3.26 | 4.31 |
+| Core read path, mean margins read 0 and read 1 (mV) | | 140.4, 288.6 | 133.9, 192.4 | 142.2, 417.3 | 133.3, 427.7 | 125.6, 136.5 |
 
-The bit-error rate at fs_hot is set by the read-1 tail: the minimum read stack's current spreads by 11% there, which gives 35.9 mV rms against a mean margin of 219 mV. The threshold sits at 45/48 of VDD rather than the first cut's 40/43, which moved about 10 mV of margin from the read-0 side to the read-1 side at 1.62 V and brought the rate there from 5.1e-9 to 7.1e-10 (doc/failures.md, Read-path model).
+At ss_cold the bench stops in the trim search at code 32 of offset_seed3, which ends 1.16 mV wide on the extracted slice, after its core run; the core's margins there come from that run's log (core_read.log). The bit-error rate at fs_hot is set by the read-1 tail: the core's mean read-1 margin there is 136.5 mV, and the minimum read stack's current spreads by 11%, 28.8 mV rms of the 260.6 mV swing, so the tail lies 4.7 sigmas out and the stretch row misses. With its terms from the one-slice read bench, whose two-gate row driver raised the RWL about 0.1 ns earlier and whose VREF carried no other slice's threshold switch, the model had agreed with that bench within 5.35% at tt but missed the core's read-1 margin by 37% (doc/failures.md, Read-path model).
 
 ## Set-up
 
