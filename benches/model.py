@@ -222,15 +222,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    try:
-        core = core_deck.run(vdd, header, netlist, folder, ROOT, "model")
-    except core_deck.CoreError as error:
-        fail(str(error))
     rbl_v, rwl_v, stack_ua, leak = stack(vdd, header, netlist, folder)
     samples = stack_samples(vdd, header, netlist, folder)
     line = bitline(vdd, header, netlist, folder, vdd - STACK_DROP_V)
     frequency, density = noise(vdd, header, netlist, folder)
     untrimmed, step = offsets(vdd, header, netlist, folder)
+    # The core's read path comes last: it is the longest run and waits for memory.
+    try:
+        core = core_deck.run(vdd, header, netlist, folder, ROOT, "model")
+    except core_deck.CoreError as error:
+        fail(str(error))
 
     try:
         # The RWL edge, the SAE instant, the threshold and the write bitlines' steps come from the

@@ -1,21 +1,28 @@
 """The read path as the core builds it.
 
 ridge_sense's own netlist: the read decoder, the SAE chain, the ladder and all 16 sense slices on the
-shared lines, the array with its column and row wires, and the core's wire loads. The write port is
-idle (WE low), so no cell is written. Row 0 holds 0x5555 and every other row the inverse, so every
-unselected cell holds the value that hurts its column's read, and row 0 is read in every cycle: the
-even columns read 1 and the odd columns read 0. Every trim code is 32.
+shared lines, the write decoder and drivers, and the core's wire loads. The array keeps each cell's
+ports, its own read stack and its two write access devices, and all its column and row wires, while
+each cell's storage node is tied to the rail of the value it holds: the four storage devices touch
+neither bitline nor wordline, and the full cells would take the run from 3.4 to 4.2 GB, where five
+macro runs hold 4 GB each on a 24 GB machine in CI. The write port is idle (WE low).
 
-The pins are driven as the macro bench drives them, through 500 ohm with 100 ps edges, and each Q
-carries 10 fF. D holds still while the margins are read, then toggles in the last reads, which give
-the write bitlines' steps while the RBL floats.
+Row 0 holds 0x5555 and every other row the inverse, so every unselected cell holds the value that
+hurts its column's read, and row 0 is read in every cycle: the even columns read 1 and the odd
+columns read 0. Every trim code is 32. The pins are driven as the macro bench drives them, through
+500 ohm with 100 ps edges, and each Q carries 10 fF. D holds still while the margins are read, then
+toggles in the last reads, which give the write bitlines' steps while the RBL floats.
 """
 
+import fcntl
 import math
 import re
+import subprocess
+import tempfile
+import time
 from pathlib import Path
 
-from ridge_sense import sense_deck
+from ridge_sense import sense_deck, trip
 
 ROWS = COLUMNS = 16
 TRIM_BITS = 6
@@ -64,13 +71,54 @@ def _pin(name, level):
     return [f"V{name} {name}_SRC 0 DC {level}", f"R{name} {name}_SRC {name} {PIN_OHMS}"]
 
 
-def circuit(root):
+def _subckt(text, name, source):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, flags=re.M | re.S | re.I)
+    if not match:
+        raise CoreError(f"no {name} in {source}")
+    return match.group(0).splitlines()
+
+
+def cell_ports(cells_netlist):
+    """The rf_cell's ports without its storage: its own read stack, and its two write access devices
+    with their sources on the storage nodes, which become ports."""
+    text = Path(cells_netlist).read_text()
+    stack = [line for line in _subckt(text, "rf_cell", cells_netlist) if line.split()[:1] in (["XRA"], ["XRS"])]
+    if len(stack) != 2:
+        raise CoreError(f"rf_cell in {cells_netlist} has {len(stack)} read stack devices, not XRA and XRS")
+    access = [line for line in _subckt(text, "rf_half", cells_netlist) if line.split()[:5] == ["XAX", "OUT", "WWL", "BL", "VSS"]]
+    if len(access) != 1:
+        raise CoreError(f"rf_half in {cells_netlist} has no access device XAX OUT WWL BL VSS")
+    device = access[0].split(None, 5)[5]
+    return [".subckt rf_cell_ports WBL WBLB WWL RWL RBL Q QB VSS"] + stack + [
+        f"XAXT Q WWL WBL VSS {device}", f"XAXB QB WWL WBLB VSS {device}", ".ends rf_cell_ports"]
+
+
+def port_array(root):
+    """cells/rf_array.spice with each cell's storage taken out: its ports stay, with the storage
+    nodes on the rails of the value it holds, and every column and row wire stays."""
+    text = (Path(root) / "cells" / "rf_array.spice").read_text()
+    cell = re.compile(r"^(Xr(\d+)c(\d+) WBL\d+ WBLB\d+ WWL\d+ RWL\d+ RBL\d+) VDD VSS rf_cell$")
+    lines, cells = [], 0
+    for line in text.splitlines():
+        match = cell.match(line)
+        if match:
+            one = stored(int(match[2]), int(match[3]))
+            lines.append(f"{match[1]} {'VDD VSS' if one else 'VSS VDD'} VSS rf_cell_ports")
+            cells += 1
+        else:
+            lines.append(line)
+    if cells != ROWS * COLUMNS:
+        raise CoreError(f"cells/rf_array.spice gave {cells} cells, not {ROWS * COLUMNS}")
+    return lines
+
+
+def circuit(root, cells_netlist):
     """The core and its pins, as a deck body that follows the kit header and the cells' netlist."""
     root = Path(root)
     half = PERIOD_NS / 2
     lines = [
-        "* LEVELS ABOVE THE CELLS",
-        f".include \"{root / 'cells' / 'rf_array.spice'}\"",
+        "* LEVELS ABOVE THE CELLS: THE ARRAY'S PORTS AND WIRES, AND THE CORE",
+    ] + cell_ports(cells_netlist) + port_array(root) + [
         f".include \"{root / 'cells' / 'ridge_sense.spice'}\"",
         "",
         "* SUPPLY AND CLOCK",
@@ -106,14 +154,6 @@ def circuit(root):
     lines.append("Xcore " + " ".join(ports) + " ridge_sense")
     for column in range(COLUMNS):
         lines.append(f"CQ{column} Q{column} 0 {Q_LOAD_FF:g}f")
-    lines += ["", "* CONTENTS"]
-    for row in range(ROWS):
-        values = []
-        for column in range(COLUMNS):
-            one = stored(row, column)
-            cell = f"xcore.xarray.xr{row}c{column}"
-            values.append(f"v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
-        lines += [".ic " + " ".join(values[:8]), ".ic " + " ".join(values[8:])]
     lines.append(".option klu")
     return "\n".join(lines) + "\n"
 
@@ -235,12 +275,75 @@ def figures(log, vdd):
     return result
 
 
+# A run of this deck peaks at about PEAK_GB. It waits to start until the machine has that much and
+# a gigabyte more available, and holds a lock while it takes its memory, so that runs started side by
+# side see each other's share before they start.
+PEAK_GB = 3.6  # 3.4 GB measured by /usr/bin/time on the deck's first 3 ns at tt
+START_LOCK = Path(tempfile.gettempdir()) / "ridge_sense_core_read.lock"
+POLL_S = 5
+SETTLED_POLLS = 4  # the run's resident size has stopped growing for this many polls
+MOST_POLLS = 120
+MOST_WAITS = 720  # an hour, past the end of the five macro runs that share the machine in CI
+
+
+def _available_gb():
+    for line in Path("/proc/meminfo").read_text().splitlines():
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 2 ** 20
+    raise CoreError("/proc/meminfo gives no MemAvailable")
+
+
+def _resident_gb(pid):
+    try:
+        for line in Path(f"/proc/{pid}/status").read_text().splitlines():
+            if line.startswith("VmRSS:"):
+                return int(line.split()[1]) / 2 ** 20
+    except FileNotFoundError:
+        return None
+    return 0.0
+
+
+def _run_when_memory_allows(deck, minutes):
+    log = Path(deck).with_suffix(".log")
+    with open(START_LOCK, "w") as lock, open(log, "w") as handle:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        for _ in range(MOST_WAITS):
+            if _available_gb() >= PEAK_GB + 1:
+                break
+            time.sleep(POLL_S)
+        else:
+            raise CoreError(f"under {PEAK_GB + 1:g} GB available after {MOST_WAITS} checks, {POLL_S} s apart")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=Path(deck).parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        last, steady = 0.0, 0
+        for _ in range(MOST_POLLS):
+            time.sleep(POLL_S)
+            resident = _resident_gb(process.pid)
+            if resident is None or process.poll() is not None:
+                break
+            steady = steady + 1 if resident <= last * 1.01 else 0
+            last = max(last, resident)
+            if steady >= SETTLED_POLLS:
+                break
+        fcntl.flock(lock, fcntl.LOCK_UN)
+        try:
+            code = process.wait(timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise CoreError(f"ngspice ran past {minutes} minutes; see {log}") from None
+    return code, log.read_text(errors="replace")
+
+
 def run(vdd, header, netlist, folder, root, bench):
     """Writes and runs the core deck, and returns its figures."""
     deck = sense_deck.write_deck(folder, "core_read", "read path as the core builds it, row 0 read every cycle",
-                                 header, netlist, circuit(root), control(vdd))
+                                 header, netlist, circuit(root, netlist), control(vdd))
     # 12.4 minutes at ss_cold beside four other runs (the model bench at 6bc70d0)
-    log = sense_deck.run_checked(deck, bench, minutes=40)
+    code, log = _run_when_memory_allows(deck, minutes=40)
+    errors = trip.spice_errors(log)
+    if code or errors:
+        raise CoreError(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
     try:
         return figures(log, vdd)
     except CoreError as error:

@@ -22,26 +22,53 @@ def sense_lines(log):
     return found
 
 
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells" / "rf_cell.spice"
+
+
+def body():
+    return core_deck.circuit(ROOT, CELLS)
+
+
 def test_row_zero_holds_the_read_word_and_the_others_its_inverse():
     assert [core_deck.stored(0, column) for column in range(4)] == [1, 0, 1, 0]
     assert [core_deck.stored(5, column) for column in range(4)] == [0, 1, 0, 1]
-    body = core_deck.circuit("/project")
-    assert "v(xcore.xarray.xr0c0.q)={vdd} v(xcore.xarray.xr0c0.qb)=0" in body
-    assert "v(xcore.xarray.xr15c0.q)=0 v(xcore.xarray.xr15c0.qb)={vdd}" in body
-    assert body.count("xcore.xarray.xr") == 2 * 16 * 16
+    text = body()
+    assert "Xr0c0 WBL0 WBLB0 WWL0 RWL0 RBL0 VDD VSS VSS rf_cell_ports" in text
+    assert "Xr0c1 WBL1 WBLB1 WWL0 RWL0 RBL1 VSS VDD VSS rf_cell_ports" in text
+    assert "Xr15c0 WBL0 WBLB0 WWL15 RWL15 RBL0 VSS VDD VSS rf_cell_ports" in text
+    assert text.count(" VSS rf_cell_ports\n") == 16 * 16
+
+
+def test_the_ports_are_the_cells_own_devices_and_the_wires_stay():
+    text = body()
+    ports = text[text.index(".subckt rf_cell_ports"):text.index(".ends rf_cell_ports")]
+    stack = [line for line in CELLS.read_text().splitlines() if line.startswith(("XRA ", "XRS "))]
+    assert len(stack) == 2 and all(line in ports for line in stack)
+    access = next(line for line in CELLS.read_text().splitlines() if line.startswith("XAX "))
+    device = access.split(None, 5)[5]
+    assert f"XAXT Q WWL WBL VSS {device}" in ports and f"XAXB QB WWL WBLB VSS {device}" in ports
+    wires = [line for line in (ROOT / "cells" / "rf_array.spice").read_text().splitlines() if line.startswith("C_")]
+    assert wires and all(line in text for line in wires)
+
+
+def test_a_cell_without_its_read_stack_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(line for line in CELLS.read_text().splitlines() if not line.startswith("XRS ")))
+    with pytest.raises(core_deck.CoreError, match="1 read stack devices"):
+        core_deck.circuit(ROOT, netlist)
 
 
 def test_every_slice_gets_code_32():
-    body = core_deck.circuit("/project")
+    text = body()
     for column in range(16):
         for bit in range(6):
             level = "{vdd}" if bit == 5 else "0"
-            assert f"VTRIM{6 * column + bit} TRIM{6 * column + bit}_SRC 0 DC {level}" in body
+            assert f"VTRIM{6 * column + bit} TRIM{6 * column + bit}_SRC 0 DC {level}" in text
 
 
 def test_data_toggles_only_after_the_measured_reads():
-    body = core_deck.circuit("/project")
-    source = next(line for line in body.splitlines() if line.startswith("VD D_SRC"))
+    source = next(line for line in body().splitlines() if line.startswith("VD D_SRC"))
     first_change = core_deck.rise_ns(max(core_deck.reads_measured()) + 1) - core_deck.PERIOD_NS / 2
     assert source.startswith(f"VD D_SRC 0 PWL(0 0 {first_change:g}n 0 ")
 

@@ -128,7 +128,7 @@ The figures are from `python3 flow/cal_flow.py`, which takes 3 to 8 minutes with
 
 ## Read-path model
 
-benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with the margins of the read path as the core builds it. That read path (ridge_sense/core_deck.py) is ridge_sense's own netlist: the read decoder, the SAE chain, the ladder and all 16 extracted slices on the shared lines, the array with its column and row wires, and the core's wire loads, with the pins driven as the macro bench drives them and every trim code at 32. The write port is idle. Row 0 holds 0x5555 and every other row the inverse, so each unselected cell holds the value that hurts its column's read, and row 0 is read in every cycle: eight columns read 1 and eight read 0. The margins are the means over reads 8 to 11, once VREF moves by under 1 mV a read, and D then toggles for two more reads. The terms are:
+benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with the margins of the read path as the core builds it. That read path (ridge_sense/core_deck.py) is ridge_sense's own netlist: the read decoder, the SAE chain, the ladder and all 16 extracted slices on the shared lines, the write decoder and drivers, and the core's wire loads, with the pins driven as the macro bench drives them and every trim code at 32. The array keeps each cell's ports, its own read stack and its two write access devices, with the storage nodes tied to the rails of the value it holds, and all its column and row wires; the full cells would take the run from 3.4 to 4.2 GB, beside five macro runs of 4 GB in CI. The write port is idle. Row 0 holds 0x5555 and every other row the inverse, so each unselected cell holds the value that hurts its column's read, and row 0 is read in every cycle: eight columns read 1 and eight read 0. The margins are the means over reads 8 to 11, once VREF moves by under 1 mV a read, and D then toggles for two more reads. The terms are:
 
 - from that read path: the RWL's 10% and 90% times and the SAE instant after the CLK rise, the time the RBL floats before SAE, the threshold that each polarity's slices hold when their switches open (below the ladder's tap by what the 16 switches' kicks leave on VREF), and the write bitlines' steps while the RBL floats;
 - the read stack's DC current over RBL and RWL, integrated on the RBL's small-signal capacitance along a straight RWL edge through those 10% and 90% times up to the SAE instant;
@@ -170,7 +170,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | rtl/ | ridge_cal.sv and its d_cosim wrapper, built into a library by Verilator, and its testbenches in rtl/bench/ |
 | flow/ | The OpenROAD flow of ridge_cal, its configuration and SDC |
 | benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
-| ridge_sense/ | Measurement code: SNM, write margin, trip-point searches |
+| ridge_sense/ | Measurement code: SNM, write margin, trip-point searches, the read-path model and the core's read path for it |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | layout/ | The drawn sense slice (klayout.db), its PNG script and the finger merge of its extraction |
 | signoff/ | The configurations, the locked limits, the pending list and the corner crossings |

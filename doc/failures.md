@@ -178,3 +178,5 @@ The second drawing (layout/sense_slice.py with layout/trim_field.py and layout/l
 
   The trim figures for 46, 50 and 52 units and the rates for 46 and 50 units came from runs with device bypass on (see Simulation time). The trip at code 0, with every unit of the RBL side off, moves down as VREF rises while code 1's stays put, so the step between them grows (code 0 at -95.9, -96.3, -97.2 and -98.2 mV for 46 to 52 units). At 50 units the codes calibrated cold at 1.62 V and hot at 1.98 V drifted three codes apart in one sample. Fix: 48 units. The rate is then 7.1e-10 at fs_hot and 1.0e-11 at ss_cold, margin0 88.3 mV at ss_cold and margin1 109.7 mV at fs_hot, the largest trim step 3.26 mV (tt) and the span at least 76.4 mV (sf_cold), and VREF is back within 3.1 mV of its level 8 cycles after sleep at ss_cold (`python3 benches/offset.py --ladder` through a scratch configuration). The ladder draws 21.1 uA at tt instead of 24 uA.
 - **Model 37% off the core's read-1 margin at tt.** The model took its RWL edge, SAE instant and comparison read from the one-slice read bench and its threshold from the ladder's operating point. That bench's two-gate row driver put the RWL's 10% and 90% points at 0.238 and 0.319 ns after the CLK rise, where the core's read decoder, with 16 read gates on the row, gives 0.287 and 0.458 ns; and its VREF carried the other 15 slices as a capacitor, so it had none of their threshold switches. In the core those switches kick VREF at each CLK edge, and the slices hold a threshold 133.4 mV below VDD at tt instead of the tap's 112.5 mV. The model and its check shared both stand-ins, so they agreed within 5.35% while the read path as the core builds it (ridge_sense/core_deck.py, at 5f2dc3c) gave mean margins of 140.4 and 288.6 mV against the model's 113.9 and 395.4 mV without its write coupling: core_margin_error_pct 36.99 (`signoff sim signoff/ridge_sense.toml model --corner tt`). Fix: the bench takes the RWL edge, SAE instant, float time, held threshold of each polarity, write bitline steps and the margins to compare from that core run (6bc70d0). The model's swing at tt is then 428.4 mV instead of 509.3 mV, and it meets the core within 3.76% at tt, 2.58% at ff_hot, 3.26% at sf_cold and 4.31% at fs_hot. The same run gives a mean read-1 margin of 136.5 mV at fs_hot, so the bit-error rate there is 1.0e-6 and misses its stretch limit.
+- **Out of memory in CI.** The first core read path held the whole array and took 4.2 GB a run. In the clean-clone CI run of 504498b the model bench's core runs started while the five macro runs (4 GB each) were still going, and the kernel's OOM killer ended the core run at ss_cold and the macro at sf_cold, so function, read access and calibration had no value there. Fix: the core run keeps each cell's read stack and write access devices, with the storage nodes on the rails of the values they hold, and every column and row wire, which peaks at 3.4 GB (`/usr/bin/time` on the deck's first 3 ns at tt). With the read stacks alone it peaked at 3.0 GB, but the write bitlines then lost the access devices' junctions and the write coupling term fell from 1.73 to 0.63 mV at tt. The run waits to start until 4.6 GB are available, under a lock held while it takes its memory, and comes last in the model bench.
+
