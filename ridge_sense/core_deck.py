@@ -339,7 +339,7 @@ def run(vdd, header, netlist, folder, root, bench):
     """Writes and runs the core deck, and returns its figures."""
     deck = sense_deck.write_deck(folder, "core_read", "read path as the core builds it, row 0 read every cycle",
                                  header, netlist, circuit(root, netlist), control(vdd))
-    # 12.4 minutes at ss_cold beside four other runs (the model bench at 6bc70d0)
+    # 12.4 minutes at ss_cold beside four other runs, with the whole cells (the model bench at 6bc70d0)
     code, log = _run_when_memory_allows(deck, minutes=40)
     errors = trip.spice_errors(log)
     if code or errors:

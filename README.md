@@ -55,7 +55,7 @@ The figures in the table are from the clean-clone CI run of commit ff0c67a (`bas
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
 | Slice decision time, SAE to Q with 20 mV at the input (project row, signoff/sense_slice.toml) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (`signoff sim` of each corner at 6bc70d0; see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.4 and 288.6 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
+The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (`signoff sim` of each corner at 60af162; see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.5 and 288.5 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
 
 Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI run of ff0c67a):
 
@@ -139,17 +139,17 @@ benches/model.py computes the RBL margin at the SAE instant, swing minus thresho
 - the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from the one-slice trim search, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 6bc70d0, one corner each (9.3 minutes of one core at tt, of which the core run takes about 8):
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 60af162, the five corners side by side (8.6 minutes at tt, of which the core run took 6.3):
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| margin0_mv (project row) | at least 40 mV | 127.06 | no value | 132.24 | 119.65 | 112.82 |
-| margin1_mv (project row) | at least 40 mV | 184.09 | no value | 313.12 | 280.11 | 50.53 |
-| ber (stretch) | at most 1e-9 | 9.2e-17 | no value | 1.7e-30 | 5.3e-19 | 1.0e-6 (missed) |
-| margin_error_pct | at most 10% at tt | 3.76 | no value | 2.58 | 3.26 | 4.31 |
-| Core read path, mean margins read 0 and read 1 (mV) | | 140.4, 288.6 | 133.9, 192.4 | 142.2, 417.3 | 133.3, 427.7 | 125.6, 136.5 |
+| margin0_mv (project row) | at least 40 mV | 127.11 | no value | 132.25 | 119.65 | 112.83 |
+| margin1_mv (project row) | at least 40 mV | 184.05 | no value | 313.12 | 280.13 | 50.52 |
+| ber (stretch) | at most 1e-9 | 9.3e-17 | no value | 1.7e-30 | 5.3e-19 | 1.0e-6 (missed) |
+| margin_error_pct | at most 10% at tt | 3.76 | no value | 2.61 | 3.26 | 4.31 |
+| Core read path, mean margins read 0 and read 1 (mV) | | 140.5, 288.5 | 133.9, 192.4 | 142.2, 417.2 | 133.3, 427.5 | 125.7, 136.4 |
 
-At ss_cold the bench stops in the trim search at code 32 of offset_seed3, which ends 1.16 mV wide on the extracted slice, after its core run; the core's margins there come from that run's log (core_read.log). The bit-error rate at fs_hot is set by the read-1 tail: the core's mean read-1 margin there is 136.5 mV, and the minimum read stack's current spreads by 11%, 28.8 mV rms of the 260.6 mV swing, so the tail lies 4.7 sigmas out and the stretch row misses. With its terms from the one-slice read bench, whose two-gate row driver raised the RWL about 0.1 ns earlier and whose VREF carried no other slice's threshold switch, the model had agreed with that bench within 5.35% at tt but missed the core's read-1 margin by 37% (doc/failures.md, Read-path model).
+At ss_cold the bench stops in the trim search at code 32 of offset_seed3, which ends 1.16 mV wide on the extracted slice, before its core run; the core's margins there are from the bench at 6bc70d0, which ran the core first and held the whole cells. The bit-error rate at fs_hot is set by the read-1 tail: the core's mean read-1 margin there is 136.4 mV, and the minimum read stack's current spreads by 11%, 28.8 mV rms of the 260.6 mV swing, so the tail lies 4.7 sigmas out and the stretch row misses. With its terms from the one-slice read bench, whose two-gate row driver raised the RWL about 0.1 ns earlier and whose VREF carried no other slice's threshold switch, the model had agreed with that bench within 5.35% at tt but missed the core's read-1 margin by 37% (doc/failures.md, Read-path model).
 
 ## Set-up
 

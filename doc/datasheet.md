@@ -61,7 +61,7 @@ Every figure below is from the clean-clone CI run of commit ff0c67a (`bash .ci/r
 | Hold slack of ridge_cal | at least 0 ns | 0.149 ns | ff_n40C_1v95 | routed logic |
 | Slice decision time, SAE to Q with 20 mV at the input (project row) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time comes from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot), on the drawn slice extracted with C-only parasitics. The model's figures are from `signoff sim` of the model bench at each corner at 6bc70d0; it takes its timing, threshold and comparison from the read path as the core builds it (ridge_sense's own netlist with the read decoder, SAE chain, ladder, array and 16 extracted slices, row 0 read every cycle), whose mean margins are 140.4 and 288.6 mV at tt and 125.6 and 136.5 mV at fs_hot (read 0 and read 1). The model's margins and the bit-error rate have no value at ss_cold, where the model bench's trip search at code 32 ended 1.16 mV wide. The read-margin rows come from the one-slice read bench, whose row driver and VREF load stand in for the core's; its read-1 figures run high against the core's read path. Every row that misses is open in signoff/pending with its figure. The schematic slice met every row in the clean-clone CI run of fb24611.
+The slice's decision time comes from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot), on the drawn slice extracted with C-only parasitics. The model's figures are from `signoff sim` of the model bench at each corner at 60af162; it takes its timing, threshold and comparison from the read path as the core builds it (ridge_sense's own netlist with the read decoder, SAE chain, ladder, array and 16 extracted slices, row 0 read every cycle), whose mean margins are 140.5 and 288.5 mV at tt and 125.7 and 136.4 mV at fs_hot (read 0 and read 1). The model's margins and the bit-error rate have no value at ss_cold, where the model bench's trip search at code 32 ended 1.16 mV wide. The read-margin rows come from the one-slice read bench, whose row driver and VREF load stand in for the core's; its read-1 figures run high against the core's read path. Every row that misses is open in signoff/pending with its figure. The schematic slice met every row in the clean-clone CI run of fb24611.
 
 ## Power
 
@@ -94,8 +94,8 @@ SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VRE
 - On the extracted slice, calibration leaves 5.6 to 9.6 mV of offset (54 of 60 samples; the other 6 give no value), and 22.3 mV after the move across temperature and supply. The residual has one sign: calibration balances the latch with both inputs at VREF, 6 to 9 mV from where a read trips with the RBL pulled down from VDD.
 - On the extracted slice the trim's 15 to 16 step is 4.93 mV at tt against the project's 4 mV, while the span holds 61.5 mV at sf_cold.
 - The model's margins and the bit-error rate have no value at ss_cold on the extracted slice, where one of the model bench's trip searches ends 1.16 mV wide.
-- The read bit-error rate misses its stretch limit at fs_hot, 1.0e-6 against 1e-9: the core's mean read-1 margin there is 136.5 mV and the read stack's 11% spread gives 28.8 mV rms.
-- The read-margin rows are measured on the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's; the core's read path gives lower read-1 margins (288.6 against 400.7 mV at tt, nominal). The model's rows, on the core's read path with three sigmas of mismatch and noise, hold at the four corners where they have a value.
+- The read bit-error rate misses its stretch limit at fs_hot, 1.0e-6 against 1e-9: the core's mean read-1 margin there is 136.4 mV and the read stack's 11% spread gives 28.8 mV rms.
+- The read-margin rows are measured on the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's; the core's read path gives lower read-1 margins (288.5 against 400.7 mV at tt, nominal). The model's rows, on the core's read path with three sigmas of mismatch and noise, hold at the four corners where they have a value.
 - At the MIM corners crossed with the transistor corners (run outside CI, extracted slice of b5a2c2b), the trim span is 53.8 mV at ff_hot_low_supply and about 42.5 mV at ss_cold_rc_low, and the 15 to 16 step about 6.4 mV at ff_hot_rc_high (doc/corners.md).
 - The standby current misses its stretch limit (52.4 uA at ff_hot on the extracted slice). The sense slices leak 42.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
 - After CAL_DONE, ridge_cal's one flip-flop on the free-running clock and its clock gate draw 12.5 uW at ss_100C_1v60 (report_power on the routed design of the third flow attempt, whose clocking of these two cells the final design keeps), above the plan's 0.01 mW for the calibrated logic.
