@@ -28,7 +28,7 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-The figures in the table are from the clean-clone CI run of commit ff0c67a (`bash .ci/run`, whose `make test` calls `signoff run -j 8 signoff/ridge_sense.toml`). That run ended SIGNOFF FAIL only because the pending list did not yet hold the rows that miss; the commits after it add those rows, documents and comments, and change nothing that is simulated. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads, except the sense slice: wherever a bench lists it (macro, offset, trim, read, drift, stale, model), it is the drawn slice, extracted by Magic with C-only parasitics and its fingers merged ("extracted" below). "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
+The figures in the table are from the clean-clone CI run of commit 214ce85 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration), which ended SIGNOFF OPEN for signoff/ridge_sense.toml, every failed item being in signoff/pending, and SIGNOFF PASS for signoff/sense_slice.toml. Every row but the model's gave the same figure as in the CI run of ff0c67a, which the pending rows cite. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads, except the sense slice: wherever a bench lists it (macro, offset, trim, read, drift, stale, model), it is the drawn slice, extracted by Magic with C-only parasitics and its fingers merged ("extracted" below). "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
@@ -55,9 +55,9 @@ The figures in the table are from the clean-clone CI run of commit ff0c67a (`bas
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
 | Slice decision time, SAE to Q with 20 mV at the input (project row, signoff/sense_slice.toml) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time is from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot); the CI run of ff0c67a stopped before signoff/sense_slice.toml. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (`signoff sim` of each corner at 60af162; see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.5 and 288.5 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
+The slice's decision time is 0.602 ns at tt and 0.447 ns at ff_hot in the same run. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.5 and 288.5 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
 
-Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI run of ff0c67a):
+Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI runs of ff0c67a and 214ce85):
 
 | Part | Extracted slice | Schematic slice (fb24611) |
 |---|---|---|
@@ -139,7 +139,7 @@ benches/model.py computes the RBL margin at the SAE instant, swing minus thresho
 - the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from the one-slice trim search, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 60af162, the five corners side by side (8.6 minutes at tt, of which the core run took 6.3):
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 60af162, the five corners side by side (8.6 minutes at tt, of which the core run took 6.3); the clean-clone CI run of 214ce85 gave the same:
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -206,13 +206,13 @@ The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shor
 
 ## CI run time
 
-The clean-clone CI run of ff0c67a, the first with the extracted slice in signoff/ridge_sense.toml, took 57.9 minutes on 8 cores with nothing else running: the spec check 47.3 minutes and the three planted faults 10.0 minutes. It stopped there, before signoff/sense_slice.toml and the plots, because the pending list did not yet hold the rows that miss. CI_FINAL_LINE The schematic slice's runs took 48 to 57 minutes (fb24611, 2686f30, ff02a0d), against the 30 minutes that the specification aims for and the 45 minutes that the issue allowed.
+The clean-clone CI run of 214ce85 took 60.4 minutes on 8 cores with nothing else running: the spec check 44.0 minutes, the three planted faults 15.4 minutes, signoff/sense_slice.toml and the plots under a minute. That of 7ff30a8, before the model bench ran the core's read path, took 49.7 minutes, and the schematic slice's runs took 48 to 57 minutes (fb24611, 2686f30, ff02a0d), against the 30 minutes that the specification aims for.
 
 The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. With the schematic slice it took 21.8 minutes of one core at tt on its own (11,157 time points, 2,556 of them rejected, 48,590 Newton iterations; `rusage` appended to the macro deck of an earlier CI run). With the extracted slice a run at tt took 23.3 minutes on its own and one at ss_cold 25.8 to 26.8 minutes (first drawing), and the five took 29.5 to 35.0 minutes each beside the other benches in the run of ff0c67a, sf_cold longest. The macro's time-out is 60 minutes, 1.7 times that. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
 
 What has been cut so far:
 
-- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in that of ff02a0d, and 1.5 minutes at tt on its own.
+- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in that of ff02a0d, and 1.5 minutes at tt on its own. Its core read path adds 5 to 7 minutes a corner. That run holds 3.4 GB and waits for the memory while the five macro runs hold 4.4 GB each, so it starts once they end, and the planted fault on the SAE chain runs it again at four corners.
 - The trim bench's first cycle at each code only sets the push, since the enable lines' step reaches TH through the restore at that decision. A search then takes up to 16 cycles, with each push chosen from the last cycle that followed the same two decisions, so a drifting input is tracked instead of searched again.
 - The offset bench stops the untrimmed search, which is only reported, at 0.8 mV and starts the trimmed one 3 mV out, 31 to 33 cycles a sample instead of 34.
 - ngspice's device bypass took a fifth off a slice bench but stopped latches from resolving at sf_cold, so it is not used (doc/failures.md, Simulation time).

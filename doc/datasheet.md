@@ -28,7 +28,7 @@ A read and a write of the same row in one cycle give undefined Q. Input setup an
 
 ## Performance
 
-Every figure below is from the clean-clone CI run of commit ff0c67a (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. That run ended SIGNOFF FAIL only because the pending list did not yet hold the rows that miss; nothing that is simulated changed after it. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads. "Extracted slice" means the drawn sense slice extracted by Magic with C-only parasitics and its fingers merged, which every bench that lists the slice simulates. "Transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" the read-path model with parameters from the same run's transistor benches.
+Every figure below is from the clean-clone CI run of commit 214ce85 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration) unless the table names another run. That run ended SIGNOFF OPEN, every failed item being in the project's pending list, and every row but the model's gave the same figure as in the CI run of ff0c67a. "Schematic" means the hand-written netlists with their junction areas and the floor plan's wire loads. "Extracted slice" means the drawn sense slice extracted by Magic with C-only parasitics and its fingers merged, which every bench that lists the slice simulates. "Transistors with logic" means the whole core with ridge_cal co-simulated through d_cosim, and "model" the read-path model with parameters from the same run's transistor benches.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below is from the clean-clone CI run of commit ff0c67a (`bash .ci/r
 | Hold slack of ridge_cal | at least 0 ns | 0.149 ns | ff_n40C_1v95 | routed logic |
 | Slice decision time, SAE to Q with 20 mV at the input (project row) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time comes from `signoff sim signoff/sense_slice.toml slice_decision` at b5a2c2b (0.602 ns at tt, 0.447 ns at ff_hot), on the drawn slice extracted with C-only parasitics. The model's figures are from `signoff sim` of the model bench at each corner at 60af162; it takes its timing, threshold and comparison from the read path as the core builds it (ridge_sense's own netlist with the read decoder, SAE chain, ladder, array and 16 extracted slices, row 0 read every cycle), whose mean margins are 140.5 and 288.5 mV at tt and 125.7 and 136.4 mV at fs_hot (read 0 and read 1). The model's margins and the bit-error rate have no value at ss_cold, where the model bench's trip search at code 32 ended 1.16 mV wide. The read-margin rows come from the one-slice read bench, whose row driver and VREF load stand in for the core's; its read-1 figures run high against the core's read path. Every row that misses is open in signoff/pending with its figure. The schematic slice met every row in the clean-clone CI run of fb24611.
+The slice's decision time (0.602 ns at tt, 0.447 ns at ff_hot) is from signoff/sense_slice.toml in the same CI run, on the drawn slice extracted with C-only parasitics. The model's figures are from that CI run, and `signoff sim` of the model bench at each corner at 60af162 gave the same; it takes its timing, threshold and comparison from the read path as the core builds it (ridge_sense's own netlist with the read decoder, SAE chain, ladder, array and 16 extracted slices, row 0 read every cycle), whose mean margins are 140.5 and 288.5 mV at tt and 125.7 and 136.4 mV at fs_hot (read 0 and read 1). The model's margins and the bit-error rate have no value at ss_cold, where the model bench's trip search at code 32 ended 1.16 mV wide. The read-margin rows come from the one-slice read bench, whose row driver and VREF load stand in for the core's; its read-1 figures run high against the core's read path. Every row that misses is open in signoff/pending with its figure. The schematic slice met every row in the clean-clone CI run of fb24611.
 
 ## Power
 
