@@ -161,8 +161,7 @@ def circuit(root, cells_netlist):
 def control(vdd):
     half = vdd / 2
     last = max(reads_written())
-    saves = ["v(clk)", "v(xcore.pchb)", "v(xcore.thb)", "v(xcore.sae)", "v(xcore.rwl0)", "v(xcore.xslice0.outt)",
-             "v(xcore.xslice1.outr)"]
+    saves = ["v(clk)", "v(xcore.pchb)", "v(xcore.thb)", "v(xcore.sae)", "v(xcore.rwl0)", "v(xcore.xslice0.outt)"]
     saves += [f"v(xcore.wbl{c})" for c in (0, 1)] + [f"v(xcore.wblb{c})" for c in (0, 1)]
     saves += [f"v(xcore.rbl{c})" for c in range(COLUMNS)] + [f"v(xcore.xslice{c}.th)" for c in range(COLUMNS)]
     text = f"""set num_threads=1
@@ -177,14 +176,12 @@ meas tran t_sae when v(xcore.sae)={half} rise=1 {td}
 meas tran t_rwl10 when v(xcore.rwl0)={0.1 * vdd:.4f} rise=1 {td}
 meas tran t_rwl90 when v(xcore.rwl0)={0.9 * vdd:.4f} rise=1 {td}
 meas tran t_out1 when v(xcore.xslice0.outt)={half} fall=1 {td}
-meas tran t_out0 when v(xcore.xslice1.outr)={half} fall=1 {td}
 let float_ns = (t_sae - t_pchb)*1e9
 let sae_ns = (t_sae - t_clk)*1e9
 let rwl10_ns = (t_rwl10 - t_clk)*1e9
 let rwl90_ns = (t_rwl90 - t_clk)*1e9
 let decision1_ns = (t_out1 - t_sae)*1e9
-let decision0_ns = (t_out0 - t_sae)*1e9
-echo core timing read {read} float_ns $&float_ns sae_ns $&sae_ns rwl10_ns $&rwl10_ns rwl90_ns $&rwl90_ns decision1_ns $&decision1_ns decision0_ns $&decision0_ns
+echo core timing read {read} float_ns $&float_ns sae_ns $&sae_ns rwl10_ns $&rwl10_ns rwl90_ns $&rwl90_ns decision1_ns $&decision1_ns
 """
         for column in ((0, 1) if read in reads_written() else ()):
             text += f"""meas tran wbl_float find v(xcore.wbl{column}) when v(xcore.pchb)={half} rise=1 {td}
@@ -255,20 +252,13 @@ def figures(log, vdd):
 
     result = {}
     for value in (0, 1):
-        columns = [c for c in range(COLUMNS) if stored(0, c) == value]
-        margins = [(sense[(r, c)]["th"] - sense[(r, c)]["rbl"]) if value else (sense[(r, c)]["rbl"] - sense[(r, c)]["th"])
-                   for r in measured for c in columns]
-        result[f"margin{value}_mv"] = mean(margins) * 1000
-        result[f"threshold{value}_mv"] = mean(vdd - sense[(r, c)]["held"] for r in measured for c in columns) * 1000
-        result[f"sensed{value}_mv"] = mean(vdd - sense[(r, c)]["th"] for r in measured for c in columns) * 1000
-        per_column = [mean((sense[(r, c)]["th"] - sense[(r, c)]["rbl"]) * (1 if value else -1) for r in measured)
-                      for c in columns]
-        result[f"margin{value}_spread_mv"] = (max(per_column) - min(per_column)) * 1000
-        last, first = measured[-1], measured[0]
-        result[f"margin{value}_drift_mv"] = (mean((sense[(last, c)]["th"] - sense[(last, c)]["rbl"]) for c in columns)
-                                             - mean((sense[(first, c)]["th"] - sense[(first, c)]["rbl"]) for c in columns)
-                                             ) * (1 if value else -1) * 1000 / (last - first)
-    for name in ("float_ns", "sae_ns", "rwl10_ns", "rwl90_ns", "decision1_ns", "decision0_ns"):
+        # A read 1 wants the RBL below the threshold, a read 0 above it.
+        sign = 1 if value else -1
+        entries = [sense[(r, c)] for r in measured for c in range(COLUMNS) if stored(0, c) == value]
+        result[f"margin{value}_mv"] = mean(sign * (entry["th"] - entry["rbl"]) for entry in entries) * 1000
+        result[f"threshold{value}_mv"] = mean(vdd - entry["held"] for entry in entries) * 1000
+        result[f"sensed{value}_mv"] = mean(vdd - entry["th"] for entry in entries) * 1000
+    for name in ("float_ns", "sae_ns", "rwl10_ns", "rwl90_ns", "decision1_ns"):
         result[name] = mean(timing[r][name] for r in measured)
     steps = [(entry["wbl_step"], entry["wblb_step"]) for entry in write]
     result["wbl_step"], result["wblb_step"] = max(steps, key=lambda pair: abs(pair[0] + pair[1]))

@@ -369,9 +369,9 @@ def run_ngspice(deck, minutes=20):
     return done.returncode, text
 
 
-def run_checked(deck, bench, minutes=20):
+def run_checked(deck, bench):
     """As run_ngspice, but a non-zero exit or an error line in the log stops the bench."""
-    code, log = run_ngspice(deck, minutes)
+    code, log = run_ngspice(deck)
     errors = trip.spice_errors(log)
     if code or errors:
         sys.exit(f"{bench}: ngspice failed ({errors[0] if errors else f'exit {code}'}); see {Path(deck).with_suffix('.log')}")
