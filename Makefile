@@ -2,8 +2,9 @@ PYTHON ?= python3
 # The layout scripts need the klayout module.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The five macro runs hold about 4 GB each, and the model bench's core runs about 3.4 GB each, which
-# wait until the machine has that much free (ridge_sense/core_deck.py), so eight jobs fit 24 GB.
+# The five macro runs hold about 4 GB each, and the core runs of the model and core_trim benches about
+# 3.4 GB each, which wait until the machine has that much free (ridge_sense/core_deck.py), so eight
+# jobs fit 24 GB.
 JOBS ?= 8
 
 .PHONY: all rtl array layout extracted check-generated cal cal-flow tt test plots clean

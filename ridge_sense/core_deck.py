@@ -46,6 +46,7 @@ CORE_LINE = re.compile(r"^core (\w+) (.*)$")
 
 
 def stored(row, column):
+    """The read bench's array: row 0 holds READ_WORD and every other row its inverse."""
     word = READ_WORD if row == 0 else READ_WORD ^ ((1 << COLUMNS) - 1)
     return (word >> column) & 1
 
@@ -93,16 +94,16 @@ def cell_ports(cells_netlist):
         f"XAXT Q WWL WBL VSS {device}", f"XAXB QB WWL WBLB VSS {device}", ".ends rf_cell_ports"]
 
 
-def port_array(root):
+def port_array(root, holds=stored):
     """cells/rf_array.spice with each cell's storage taken out: its ports stay, with the storage
-    nodes on the rails of the value it holds, and every column and row wire stays."""
+    nodes on the rails of the value holds(row, column) gives, and every column and row wire stays."""
     text = (Path(root) / "cells" / "rf_array.spice").read_text()
     cell = re.compile(r"^(Xr(\d+)c(\d+) WBL\d+ WBLB\d+ WWL\d+ RWL\d+ RBL\d+) VDD VSS rf_cell$")
     lines, cells = [], 0
     for line in text.splitlines():
         match = cell.match(line)
         if match:
-            one = stored(int(match[2]), int(match[3]))
+            one = holds(int(match[2]), int(match[3]))
             lines.append(f"{match[1]} {'VDD VSS' if one else 'VSS VDD'} VSS rf_cell_ports")
             cells += 1
         else:
@@ -112,13 +113,19 @@ def port_array(root):
     return lines
 
 
-def circuit(root, cells_netlist):
-    """The core and its pins, as a deck body that follows the kit header and the cells' netlist."""
+def circuit(root, cells_netlist, holds=stored, codes=(CODE,) * COLUMNS, toggles=True):
+    """The core and its pins, as a deck body that follows the kit header and the cells' netlist.
+
+    holds(row, column) is each cell's value and codes each slice's trim code. With toggles, D toggles
+    in the reads after the measured ones; without, D stays low.
+    """
     root = Path(root)
     half = PERIOD_NS / 2
+    if len(codes) != COLUMNS or any(not 0 <= code < 1 << TRIM_BITS for code in codes):
+        raise CoreError(f"trim codes {list(codes)} are not {COLUMNS} codes of {TRIM_BITS} bits")
     lines = [
         "* LEVELS ABOVE THE CELLS: THE ARRAY'S PORTS AND WIRES, AND THE CORE",
-    ] + cell_ports(cells_netlist) + port_array(root) + [
+    ] + cell_ports(cells_netlist) + port_array(root, holds) + [
         f".include \"{root / 'cells' / 'ridge_sense.spice'}\"",
         "",
         "* SUPPLY AND CLOCK",
@@ -131,22 +138,25 @@ def circuit(root, cells_netlist):
     lines += _pin("RE", "{vdd}") + _pin("WE", 0) + _pin("SLEEP", 0) + _pin("CAL", 0)
     for bit in range(4):
         lines += _pin(f"RA{bit}", 0) + _pin(f"WA{bit}", 0)
-    lines += ["", "* DATA: STILL WHILE THE MARGINS ARE READ, THEN A TOGGLE SET UP AT EACH FALL"]
     points = ["0 0"]
-    level = 0
-    for read in reads_written():
-        change = rise_ns(read) - half
-        points.append(f"{change:g}n {_level(level)}")
-        level = 1 - level
-        points.append(f"{change + EDGE_NS:g}n {_level(level)}")
+    if toggles:
+        lines += ["", "* DATA: STILL WHILE THE MARGINS ARE READ, THEN A TOGGLE SET UP AT EACH FALL"]
+        level = 0
+        for read in reads_written():
+            change = rise_ns(read) - half
+            points.append(f"{change:g}n {_level(level)}")
+            level = 1 - level
+            points.append(f"{change + EDGE_NS:g}n {_level(level)}")
+    else:
+        lines += ["", "* DATA: LOW"]
     lines.append(f"VD D_SRC 0 PWL({' '.join(points)})")
     for column in range(COLUMNS):
         lines.append(f"RD{column} D_SRC D{column} {PIN_OHMS}")
-    lines += ["", f"* TRIM CODE {CODE} IN EVERY SLICE"]
-    for column in range(COLUMNS):
+    lines += ["", "* TRIM CODES: " + ", ".join(f"{code} in slice {column}" for column, code in enumerate(codes))]
+    for column, code in enumerate(codes):
         for bit in range(TRIM_BITS):
             pin = TRIM_BITS * column + bit
-            lines += _pin(f"TRIM{pin}", "{vdd}" if (CODE >> bit) & 1 else 0)
+            lines += _pin(f"TRIM{pin}", "{vdd}" if (code >> bit) & 1 else 0)
     lines += ["", "* CORE"]
     ports = (["VDD", "0"] + ["VDD"] * (len(SUPPLY_PORTS) - 2) + ["CLK", "RE"] + [f"RA{k}" for k in range(4)]
              + ["WE"] + [f"WA{k}" for k in range(4)] + [f"D{k}" for k in range(COLUMNS)] + ["SLEEP", "CAL"]
@@ -325,15 +335,21 @@ def _run_when_memory_allows(deck, minutes):
     return code, log.read_text(errors="replace")
 
 
+def run_deck(deck, minutes):
+    """Runs a core deck once memory allows; a non-zero exit or an error line in its log raises."""
+    code, log = _run_when_memory_allows(deck, minutes)
+    errors = trip.spice_errors(log)
+    if code or errors:
+        raise CoreError(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+    return log
+
+
 def run(vdd, header, netlist, folder, root, bench):
     """Writes and runs the core deck, and returns its figures."""
     deck = sense_deck.write_deck(folder, "core_read", "read path as the core builds it, row 0 read every cycle",
                                  header, netlist, circuit(root, netlist), control(vdd))
     # 12.4 minutes at ss_cold beside four other runs, with the whole cells (the model bench at 6bc70d0)
-    code, log = _run_when_memory_allows(deck, minutes=40)
-    errors = trip.spice_errors(log)
-    if code or errors:
-        raise CoreError(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {deck.with_suffix('.log')}")
+    log = run_deck(deck, minutes=40)
     try:
         return figures(log, vdd)
     except CoreError as error:
