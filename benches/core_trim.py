@@ -15,7 +15,7 @@ def main():
     header, netlist, folder = sense_deck.header_and_netlist()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        found, column_trips = core_trim.run(vdd, header, netlist, folder, ROOT)
+        found, column_trips, rise = core_trim.run(vdd, header, netlist, folder, ROOT)
         table = core_trim.by_code(column_trips)
         span = core_trim.span_mv(column_trips)
         low, high = core_trim.span_pairs_mv(column_trips)
@@ -31,6 +31,7 @@ def main():
     print(f"span_up_mv = {means[core_trim.TOP] - means[core_trim.MID]:.2f}")
     print(f"span_down_mv = {means[core_trim.MID] - means[core_trim.BOTTOM]:.2f}")
     print(f"held_below_vdd_mv = {core_trim.held_below_vdd_mv(found, vdd):.2f}")
+    print(f"sae_rise_ps = {rise:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ridge_sense import sense_deck, trip  # noqa: E402
 
-CYCLES_EACH = 16  # a search narrows to 1 mV in 14 at most corners; TH carries about 0.6 mV of the last decision
+CYCLES_EACH = 20  # a search narrows to 1 mV in 14 at most corners, but TH carries up to 1.5 mV of the last decision, and one search at ss_cold alternated about its trip for 16 cycles
 
 
 def read(vdd, header, netlist, folder):

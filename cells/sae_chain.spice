@@ -163,8 +163,8 @@ XSA1N SA1 SAEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSA1P SA1 SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper by about three
 XSA2N SA2 SA1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ taper by about three
 XSA2P SA2 SA1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ taper by about three
-XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 16 latches and 224 um of wire, 220 fF, at the first cut's drive per fF: a faster SAE edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with the 10 um driver)
-XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ 16 latches and 224 um of wire, 220 fF, at the first cut's drive per fF: a faster SAE edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with the 10 um driver)
+XSA3N SAE SA2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.72 l=0.15 ad=1.659 as=1.659 pd=12.02 ps=12.02 $ 16 extracted latches and 224 um of wire, about 510 fF: the SAE edge sets the trim span, which the core needs at sf_cold, and a much faster edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with a 10 um driver)
+XSA3P SAE SA2 VDD VDD sky130_fd_pr__pfet_01v8 w=11.44 l=0.15 ad=3.318 as=3.318 pd=23.46 ps=23.46 $ 16 extracted latches and 224 um of wire, about 510 fF: the SAE edge sets the trim span, which the core needs at sf_cold, and a much faster edge bends the trim (steps of 6 to 8 mV at tt and ss_cold with a 10 um driver)
 
 * RWLEN
 XRWIN ENDB W14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

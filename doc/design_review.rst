@@ -148,3 +148,8 @@ A third round read the plan's section on the drawn slice against the specificati
      - Serious
      - Terms and check from the core's read path.
      - Rows model_agreement and model_agreement_core.
+   * - D7
+     - Threshold switches kicked VREF through a 4.9 kOhm tap, and 16 extracted latches slowed SAE: core trim span 58.8 mV at sf_cold.
+     - Serious
+     - 440 Ohm ladder units; SAE driver 10% wider.
+     - Row trim_span_core (benches/core_trim.py).

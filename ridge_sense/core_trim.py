@@ -11,6 +11,7 @@ nearest read decided 1 and the nearest decided 0; the span is the smaller sign o
 mean trips, as the trim bench takes it on one slice.
 """
 
+import math
 import re
 
 from ridge_sense import core_deck, sense_deck, trip
@@ -34,6 +35,7 @@ STOP_AFTER_RISE_NS = 3.0  # CLK has fallen, the RBL is precharged again and the 
 GATE_WIDTH = 0.02
 
 TRIM_LINE = re.compile(r"^trim read (\d+) column (\d+) (.*)$")
+EDGE_LINE = re.compile(r"^trim edge sae_rise_ps (\S+)$")
 
 
 class TrimError(RuntimeError):
@@ -114,6 +116,12 @@ def control(vdd):
     text += "".join(f"let amp{column} = 0\n" for column in range(COLUMNS))
     end_ns = core_deck.rise_ns(last_read()) + STOP_AFTER_RISE_NS + 0.1
     text += _read(vdd, PROBE_READ - 1, go=f"tran 2p {end_ns:g}n 0 40p")
+    start = core_deck.rise_ns(PROBE_READ - 1) - 0.2
+    text += f"""meas tran sae10 when v(xcore.sae)={0.1 * vdd:.4f} rise=1 td={start:g}e-9
+meas tran sae90 when v(xcore.sae)={0.9 * vdd:.4f} rise=1 td={start:g}e-9
+let sae_rise_ps = (sae90 - sae10)*1e12
+echo trim edge sae_rise_ps $&sae_rise_ps
+"""
     text += "".join(f"let zero_dd{column} = dd{column}\nlet amp{column} = {PROBE_UA}\nalter vamp{column} dc={PROBE_UA}\n"
                     for column in range(COLUMNS))
     text += _read(vdd, PROBE_READ)
@@ -150,6 +158,8 @@ def _fields(text):
             found[name] = float(value)
         except ValueError:
             raise TrimError(f"{name} is not a number: {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise TrimError(f"{name} is not finite: {value!r}")
     return found
 
 
@@ -209,6 +219,17 @@ def span_pairs_mv(column_trips):
     return min(spans), max(spans)
 
 
+def sae_rise_ps(log):
+    """SAE's 10 to 90% rise in the last settling read."""
+    values = [match[1] for match in map(EDGE_LINE.match, (line.strip() for line in log.splitlines())) if match]
+    if len(values) != 1:
+        raise TrimError(f"{len(values)} SAE edge lines, not one")
+    value = _fields(f"sae_rise_ps {values[0]}")["sae_rise_ps"]
+    if not 0 < value < 5000:
+        raise TrimError(f"an SAE rise of {value} ps")
+    return value
+
+
 def held_below_vdd_mv(found, vdd):
     """The threshold the slices hold, below VDD, the mean over the columns in the last settling read."""
     values = [vdd - found[(PROBE_READ - 1, column)]["held"] for column in range(COLUMNS)]
@@ -221,6 +242,6 @@ def run(vdd, header, netlist, folder, root):
     log = core_deck.run_deck(deck, minutes=50)
     try:
         found = reads(log)
-        return found, trips(found)
+        return found, trips(found), sae_rise_ps(log)
     except TrimError as error:
         raise TrimError(f"{error}; see {deck.with_suffix('.log')}") from None

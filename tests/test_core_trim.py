@@ -100,3 +100,12 @@ def test_a_garbled_line_fails():
     log = case_log().replace("trim read 12 column 1 amp ", "trim read 12 column 1 amp 1 ", 1)
     with pytest.raises(core_trim.TrimError, match="garbled"):
         core_trim.reads(log)
+
+
+def test_the_sae_edge_is_read_once():
+    assert 100 < core_trim.sae_rise_ps(case_log()) < 2000
+    with pytest.raises(core_trim.TrimError, match="2 SAE edge lines"):
+        core_trim.sae_rise_ps(case_log() + "\ntrim edge sae_rise_ps 500\n")
+    log = "\n".join(line for line in case_log().splitlines() if not line.startswith("trim edge "))
+    with pytest.raises(core_trim.TrimError, match="0 SAE edge lines"):
+        core_trim.sae_rise_ps(log)

@@ -41,6 +41,22 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **SAE pulse too short.** A 0.15 ns pulse never let Q capture. Fix: a 14-stage loaded pulse chain.
 - **Calibration inputs not restored.** SAE fell about 1.2 ns after CLK, the calibration switch closed mid-decision and the reset was slow, leaving 15 to 80 mV between RBL and TH, and the search ran to code 63. Fix: SAE is gated by CLK and the switches wait four gates after SAE falls.
 - **Slow VREF wake.** 1 pF of decoupling plus the 16 threshold capacitors left 11.4 mV of error 8 cycles after SLEEP fell. Fix: 0.2 pF of decoupling and 1.75 kOhm ladder units.
+- **Trim span 58.8 mV at sf_cold in the core.** The one-slice trim bench gave 61.51 mV at sf_cold, but the read path as the core builds it (benches/core_trim.py, all 16 extracted slices on the ladder, codes held from the start) gave 58.79 mV (`signoff sim` of core_trim at sf_cold, ac035eb). Two causes. The 16 threshold switches kick VREF up as they open and down as they close, when VREF carries the 16 threshold capacitors and recovers through the 4.9 kOhm tap too slowly for the low phase, so the slices held a threshold 128.0 mV below VDD where the tap is 101.3 mV below, and the input pair had less overdrive. And SAE on 16 extracted latches rose more slowly than on the one slice with 15 capacitors, and the trim span follows the SAE edge. The one-slice bench has neither: its VREF carries one switch. Each change below was tried on a scratch copy of the tree, with `signoff sim` of core_trim at sf_cold:
+
+  | Change | Span at sf_cold | Threshold held below VDD |
+  |---|---|---|
+  | none (ac035eb) | 58.79 mV | 128.0 mV |
+  | 1. Ladder units of 440 Ohm instead of 1.75 kOhm (res_high_po 2.85 um wide), footer 16 um | 59.48 mV | 101.2 mV |
+  | 2. A 16 um PMOS dummy on VREF, half the 16 switches' width, driven through an inverter from THB | 59.77 mV | 113.3 mV |
+  | 2a. The same dummy at 22.4 um | 59.41 mV | 108.2 mV |
+  | 3. Changes 1 and 2 together | 59.82 mV | 96.0 mV |
+  | 4. Change 2 and the SAE driver 1.3 times wider | 66.54 mV | 113.3 mV |
+  | 5. Change 1 and the SAE driver 1.05 times wider | 60.88 mV | 101.2 mV |
+  | 6. Change 1 and the SAE driver 1.1 times wider (kept) | 62.43 mV | 101.2 mV |
+  | 7. Change 1 and the SAE driver 1.2 times wider | 64.47 mV | 101.2 mV |
+
+  Putting the threshold back at the tap (1 to 3) gains under 1.1 mV, so the SAE edge had to come up as well. At 1.2 times the one-slice trim bench's search at code 63 ended crossed by 0.23 mV at tt. The dummy would have needed the ladder to take THB and the one-slice benches to carry the other 15 switches, and the ladder alone put the threshold at the tap. Fix: change 6. The core then gives 84.02, 82.57, 72.11, 62.43 and 69.15 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot. It costs 0.158 mW at tt (macro at tt, 4.119 mW: ladder 0.153 mW instead of 0.040, sense slices 2.668 instead of 2.635 and the SAE chain 0.704 instead of 0.693 mW), and on the one-slice benches the worst trimmed offset went to 10.25 mV (ff_hot sample 1, 58 of 60 samples with a value) and the drift at tt to 23.55 mV (two samples), from 9.62 and 22.33 mV, each under a tenth worse; the standby current stayed at 52.35 uA at ff_hot. The one-slice trim bench's largest step fell to 4.21 mV at tt, but at ss_cold its search at code 2 alternated about its trip for all 16 cycles and ended 1.08 mV wide, since TH carries up to 1.5 mV of the last decision there; with 20 cycles it ends within 1 mV.
+- **Trip search of 12 bits on the core.** The core trim bench's successive approximation was tried with 12 bits instead of 10: the brackets stayed 0.29 to 0.70 mV wide at sf_cold, the span did not move, and the two extra reads cost a minute, so it keeps 10.
 
 ## Drawn sense slice
 
