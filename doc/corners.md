@@ -47,14 +47,14 @@ Figures in bold miss their limit. The write margin at the other temperature is 5
 
 ## The extracted slice
 
-The trim was run again at the three crossings on the drawn slice of b5a2c2b, extracted, as every bench that lists the sense slice now simulates it (`signoff sim -j 1 signoff/crossings/ridge_sense_crossings.toml trim --corner CORNER --samples 0`). The other figures above were not run again: hold, write and write_race hold no part of the sense path, and read, standby and offset were not rerun.
+The trim was run again at the three crossings on the drawn slice, extracted, as every bench that lists the sense slice now simulates it, with the 440 ohm ladder and the wider SAE driver of a258279 (`signoff sim signoff/crossings/ridge_sense_crossings.toml trim`). The other figures above were not run again: hold, write and write_race hold no part of the sense path, and read, standby and offset were not rerun.
 
 | Figure | Limit | ff_hot_low_supply | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|
-| Trim span (trim.span_mv) | at least 60 mV | **53.8** | **42.5** from the trips; no value | 139.6 from the trips; no value |
-| Trim step (trim.lsb_mv) | at most 4 mV | 2.62 | 2.63 from the trips | **6.40** from the trips |
+| Trim span (trim.span_mv) | at least 60 mV | **55.05** | **43.7** from the trips; no value | 147.54 |
+| Trim step (trim.lsb_mv) | at most 4 mV | 2.81 | 2.39 from the trips | **7.01** |
 
-At ss_cold_rc_low the search at code 15 ended 1.21 mV wide and at ff_hot_rc_high the one at code 63 crossed by 0.19 mV, so the bench gave no value there; the figures are from the trips that converged. On the extracted slice the span is short at both low-MIM crossings and the step long at the high one, by more than on the schematic.
+At ss_cold_rc_low the search at code 4 ended crossed by 0.11 mV, so the bench gave no value there; the figures are from the trips, all of which converged within 0.54 mV and that one crossed. On the extracted slice the span is short at both low-MIM crossings and the step long at the high one, by more than on the schematic.
 
 ## Findings
 

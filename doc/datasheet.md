@@ -96,7 +96,7 @@ SLEEP may rise only with CLK stopped low. The ladder's footer then opens and VRE
 - The model's margins and the bit-error rate have no value at ss_cold on the extracted slice, where one of the model bench's trip searches ends 1.16 mV wide.
 - The read bit-error rate misses its stretch limit at fs_hot, 1.0e-6 against 1e-9: the core's mean read-1 margin there is 136.4 mV and the read stack's 11% spread gives 28.8 mV rms.
 - The read-margin rows are measured on the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's; the core's read path gives lower read-1 margins (288.5 against 400.7 mV at tt, nominal). The model's rows, on the core's read path with three sigmas of mismatch and noise, hold at the four corners where they have a value.
-- At the MIM corners crossed with the transistor corners (run outside CI, extracted slice of b5a2c2b), the trim span is 53.8 mV at ff_hot_low_supply and about 42.5 mV at ss_cold_rc_low, and the 15 to 16 step about 6.4 mV at ff_hot_rc_high (doc/corners.md).
+- At the MIM corners crossed with the transistor corners (run outside CI on the extracted slice, at a258279), the trim span is 55.05 mV at ff_hot_low_supply and about 43.7 mV at ss_cold_rc_low, and the largest step 7.01 mV at ff_hot_rc_high (doc/corners.md).
 - The standby current misses its stretch limit (52.4 uA at ff_hot on the extracted slice). The sense slices leak 42.7 uA of it and the array alone 0.95 uA, so 2 uA would need every block but the array gated in sleep.
 - After CAL_DONE, ridge_cal's one flip-flop on the free-running clock and its clock gate draw 12.5 uW at ss_100C_1v60 (report_power on the routed design of the third flow attempt, whose clocking of these two cells the final design keeps), above the plan's 0.01 mW for the calibrated logic.
 - The latch noise (1.08 mV rms at tt) is an estimate from .noise, since ngspice has no periodic noise analysis.
