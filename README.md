@@ -28,46 +28,47 @@ ridge-sense is a 256-bit register-file macro (16 words of 16 bits) in SKY130 for
 
 ## Results
 
-The figures in the table are from the clean-clone CI run of commit 214ce85 (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration), which ended SIGNOFF OPEN for signoff/ridge_sense.toml, every failed item being in signoff/pending, and SIGNOFF PASS for signoff/sense_slice.toml. Every row but the model's gave the same figure as in the CI run of ff0c67a, which the pending rows cite. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads, except the sense slice: wherever a bench lists it (macro, offset, trim, read, drift, stale, model), it is the drawn slice, extracted by Magic with C-only parasitics and its fingers merged ("extracted" below). "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
+The figures in the table are from the clean-clone CI run of commit f655dcc (`bash .ci/run`, whose `make test` calls `signoff run -j 8` on each configuration), which ended SIGNOFF OPEN for signoff/ridge_sense.toml, every failed item being in signoff/pending, and SIGNOFF PASS for signoff/sense_slice.toml. Each figure equals the `signoff sim` run on the design of a258279 that signoff/pending cites. Every block is simulated as transistors from its SPICE netlist with the floor plan's wire loads, except the sense slice: wherever a bench lists it (macro, offset, trim, read, drift, stale, model), it is the drawn slice, extracted by Magic with C-only parasitics and its fingers merged ("extracted" below). "Transistors with logic" means the core with ridge_cal co-simulated through d_cosim. The datasheet (doc/datasheet.md) holds every row, the model's and the logic's included.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
 | Bit errors, pattern written and read back | 0 | 0 | all five corners | transistors with logic, extracted slice |
-| Read access, clock to valid Q | at most 3.0 ns | 2.263 ns | ss_cold | transistors with logic, extracted slice |
+| Read access, clock to valid Q | at most 3.0 ns | 2.194 ns | ss_cold | transistors with logic, extracted slice |
 | Calibration done after reset | at most 40 cycles | 14 cycles | all five corners | transistors with logic, extracted slice |
-| Sense offset after calibration, 12 samples a corner | at most 5 mV | 9.62 mV (missed; 6 samples gave no value) | ff_hot sample 3 | extracted slice |
-| Sense offset before calibration, 12 samples a corner | reported | no value in 6 samples | | extracted slice |
-| Trim span, the smaller sign | at least 60 mV | 61.51 mV | sf_cold | extracted slice |
-| Trim step, largest across the carries (project row) | at most 4 mV | 4.93 mV (missed) | tt | extracted slice |
+| Sense offset after calibration, 12 samples a corner | at most 5 mV | 10.25 mV (missed; 2 samples gave no value) | ff_hot sample 1 | extracted slice |
+| Sense offset before calibration, 12 samples a corner | reported | no value in 2 samples | | extracted slice |
+| Trim span, the smaller sign | at least 60 mV | 64.43 mV | sf_cold | extracted slice |
+| Trim span on the read path as the core builds it (project row) | at least 60 mV | 62.43 mV | sf_cold | transistors, core read path, extracted slice |
+| Trim step, largest across the carries (project row) | at most 4 mV | 4.21 mV (missed) | tt | extracted slice |
 | Hold SNM, 30 samples a corner | at least 200 mV | 474.6 mV | sf_cold sample 18 | schematic |
 | Write margin, both polarities, -40 and 85 C | at least 200 mV | 415.7 mV | fs_hot, 85 C | schematic |
-| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 3.961 mW (missed) | tt | transistors with logic, extracted slice |
+| Power at tt, checkerboard read and write every cycle | at most 3.0 mW | 4.119 mW (missed) | tt | transistors with logic, extracted slice |
 | Standby current (stretch) | at most 2 uA | 52.4 uA (missed) | ff_hot | transistors, extracted slice |
-| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 217.3 mV | fs_hot sample 5 | extracted slice |
-| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 93.7 mV | fs_hot sample 7 | extracted slice |
-| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 50.5 mV; no value at ss_cold | fs_hot | model, core read path, extracted slice |
-| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 112.8 mV; no value at ss_cold | fs_hot | model, core read path, extracted slice |
-| Model against transistors at tt | at most 10% | 3.76% | tt | model and core read path, extracted slice |
-| Model against the read path as the core builds it at tt (project row) | at most 10% | 3.76% | tt | model and core read path, extracted slice |
-| Read bit-error rate (stretch) | at most 1e-9 | 1.0e-6 (missed); no value at ss_cold | fs_hot | model, core read path |
+| Read-1 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 208.3 mV | fs_hot sample 5 | extracted slice |
+| Read-0 margin at the sense instant, 12 samples a corner (project row) | at least 40 mV | 94.4 mV | fs_hot sample 7 | extracted slice |
+| Read-1 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 67.7 mV | fs_hot | model, core read path, extracted slice |
+| Read-0 margin of the model, less residual and three sigmas (project row) | at least 40 mV | 88.5 mV | fs_hot | model, core read path, extracted slice |
+| Model against transistors at tt | at most 10% | 5.24% | tt | model and core read path, extracted slice |
+| Model against the read path as the core builds it at tt (project row) | at most 10% | 5.24% | tt | model and core read path, extracted slice |
+| Read bit-error rate (stretch) | at most 1e-9 | 2.6e-8 (missed; 1.8e-9 at ss_cold) | fs_hot | model, core read path |
 | Highest unselected WWL during a write, 12 samples (project row) | at most 200 mV | 1.61 mV | ff_hot sample 9 | schematic |
-| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 22.33 mV (missed) | tt sample 1 | extracted slice |
+| Offset after a move across temperature and supply with codes held (project row) | at most 5 mV | 23.55 mV (missed) | tt sample 1 | extracted slice |
 | Near-balanced calibration decisions reaching Q (project row) | 2 of 2 | 2 of 2 | tt, ss_cold | extracted slice |
 | Slice decision time, SAE to Q with 20 mV at the input (project row, signoff/sense_slice.toml) | at most 1.0 ns | 0.898 ns | ss_cold | extracted slice |
 
-The slice's decision time is 0.602 ns at tt and 0.447 ns at ff_hot in the same run. On the extracted slice the specification's power, trimmed offset and the project's trim step and drift rows miss, and the model's margins have no value at ss_cold, where one of its trip searches ends 1.16 mV wide. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV where the core's read path gives 140.5 and 288.5 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
+The slice's decision time is 0.602 ns at tt and 0.447 ns at ff_hot in the same run. Of the three planted faults (tests/faults/), the wrong SAR bit fails the calibration bench and the exchanged trim sides give a negative span at every corner, so both are caught; the SAE chain two stages short leaves the model's read-1 margin above 40 mV where its bench gives a value, and has no value at ss_cold and fs_hot, so it is not caught and stays open in signoff/pending. On the extracted slice the specification's power and trimmed offset and the project's trim step and drift rows miss. Each is open in signoff/pending with its figure, and doc/failures.md ("Second drawing of the sense slice") holds the attempts. The ladder's 440 ohm units and the 10% wider SAE driver that the trim span in the core needs (see Trim span in the core) took power from 3.961 to 4.119 mW, the worst trimmed offset from 9.62 to 10.25 mV and the drift from 22.33 to 23.55 mV, against the CI run of ff0c67a. The model's rows and the bit-error rate come from the model bench on the read path as the core builds it (see Read-path model). The read-margin rows come from the one-slice read bench, whose two-gate row driver and VREF load stand in for the core's read decoder and other 15 slices: before the ladder's change its nominal reads at tt (in the model bench of 5f2dc3c) gave 105.5 and 400.7 mV, and the core's read path now gives 113.2 and 294.3 mV, so its read-1 figures run high; that bench is open in signoff/pending as read_margin_bench. The schematic slice met every row in the clean-clone CI run of fb24611: power 2.941 mW, trimmed offset 4.23 mV, trim step 3.26 mV, drift 2.25 mV.
 
-Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI runs of ff0c67a and 214ce85):
+Power at tt on the extracted slice splits as follows (per-supply ammeters of the macro at tt in the CI run of f655dcc):
 
 | Part | Extracted slice | Schematic slice (fb24611) |
 |---|---|---|
-| 16 sense slices with their bitline and threshold restore | 2.635 mW | 1.690 mW |
-| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.693 mW | 0.620 mW |
+| 16 sense slices with their bitline and threshold restore | 2.668 mW | 1.690 mW |
+| SAE chain and the sense row's SAE, PCHB, THB and CALB lines | 0.704 mW | 0.620 mW |
 | Write path (write decoder and 16 write drivers) | 0.463 mW | 0.462 mW |
 | Read decoder and read wordlines | 0.103 mW | 0.103 mW |
-| Reference ladder | 0.040 mW | 0.039 mW |
+| Reference ladder | 0.153 mW | 0.039 mW |
 | Array | 0.027 mW | 0.026 mW |
-| Total | 3.961 mW | 2.941 mW |
+| Total | 4.119 mW | 2.941 mW |
 
 The attempts that brought the schematic from 4.26 mW are recorded in doc/failures.md under "Power over the limit", and those on the drawn slice under "Second drawing of the sense slice". The three corner crossings outside the locked corners are in doc/corners.md.
 
@@ -130,7 +131,7 @@ The figures are from `python3 flow/cal_flow.py`, which takes 3 to 8 minutes with
 
 benches/model.py computes the RBL margin at the SAE instant, swing minus threshold, from terms that it measures on the transistors in the same run, and compares it with the margins of the read path as the core builds it. That read path (ridge_sense/core_deck.py) is ridge_sense's own netlist: the read decoder, the SAE chain, the ladder and all 16 extracted slices on the shared lines, the write decoder and drivers, and the core's wire loads, with the pins driven as the macro bench drives them and every trim code at 32. The array keeps each cell's ports, its own read stack and its two write access devices, with the storage nodes tied to the rails of the value it holds, and all its column and row wires; the full cells would take the run from 3.4 to 4.2 GB, beside five macro runs of 4 GB in CI. The write port is idle. Row 0 holds 0x5555 and every other row the inverse, so each unselected cell holds the value that hurts its column's read, and row 0 is read in every cycle: eight columns read 1 and eight read 0. The margins are the means over reads 8 to 11, once VREF moves by under 1 mV a read, and D then toggles for two more reads. The terms are:
 
-- from that read path: the RWL's 10% and 90% times and the SAE instant after the CLK rise, the time the RBL floats before SAE, the threshold that each polarity's slices hold when their switches open (below the ladder's tap by what the 16 switches' kicks leave on VREF), and the write bitlines' steps while the RBL floats;
+- from that read path: the RWL's 10% and 90% times and the SAE instant after the CLK rise, the time the RBL floats before SAE, the threshold that each polarity's slices hold when their switches open, and the write bitlines' steps while the RBL floats;
 - the read stack's DC current over RBL and RWL, integrated on the RBL's small-signal capacitance along a straight RWL edge through those 10% and 90% times up to the SAE instant;
 - the RWL kick through the read device's overlap, from an AC run of one column and its slice;
 - the leakage of the 15 unselected cells, each storing the value that hurts the read;
@@ -139,17 +140,33 @@ benches/model.py computes the RBL margin at the SAE instant, swing minus thresho
 - the untrimmed offset of three mismatch samples (seeds 1 to 3) and the trim step of the first, from the one-slice trim search, from which the search's residual follows;
 - the latch noise, an estimate from .noise with SAE part way up, since ngspice has no periodic noise analysis, and the kT/C frozen on both inputs.
 
-margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` at 60af162, the five corners side by side (8.6 minutes at tt, of which the core run took 6.3); the clean-clone CI run of 214ce85 gave the same:
+margin0_mv and margin1_mv are the mean margins less the mean trim residual (half a step) and three sigmas of the random terms (read-stack spread on read 1, noise and quantisation on both). ber is the sum of the two polarities' Gaussian tails beyond the mean margins less the same residual. margin_error_pct compares the mean margins without the write coupling, which the core's measured reads do not have, with the core's margins; core_margin_error_pct is the same comparison under the project row model_agreement_core. Figures from `signoff sim signoff/ridge_sense.toml model --corner C` on the design of a258279, which the clean-clone CI run of f655dcc gave again:
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| margin0_mv (project row) | at least 40 mV | 127.11 | no value | 132.25 | 119.65 | 112.83 |
-| margin1_mv (project row) | at least 40 mV | 184.05 | no value | 313.12 | 280.13 | 50.52 |
-| ber (stretch) | at most 1e-9 | 9.3e-17 | no value | 1.7e-30 | 5.3e-19 | 1.0e-6 (missed) |
-| margin_error_pct | at most 10% at tt | 3.76 | no value | 2.61 | 3.26 | 4.31 |
-| Core read path, mean margins read 0 and read 1 (mV) | | 140.5, 288.5 | 133.9, 192.4 | 142.2, 417.2 | 133.3, 427.5 | 125.7, 136.4 |
+| margin0_mv (project row) | at least 40 mV | 98.98 | 93.39 | 102.73 | 92.82 | 88.52 |
+| margin1_mv (project row) | at least 40 mV | 194.52 | 96.55 | 322.57 | 281.06 | 67.68 |
+| ber (stretch) | at most 1e-9 | 4.8e-19 | 1.8e-9 (missed) | 4.2e-34 | 1.2e-20 | 2.6e-8 (missed) |
+| margin_error_pct | at most 10% at tt | 5.24 | 5.36 | 2.30 | 4.60 | 5.17 |
+| Core read path, mean margins read 0 and read 1 (mV) | | 113.2, 294.3 | 110.6, 197.7 | 112.0, 421.7 | 106.9, 420.2 | 101.2, 150.3 |
+| Threshold held below VDD in the core (mV) | | 105.6 | 103.3 | 107.5 | 100.4 | 94.5 |
 
-At ss_cold the bench stops in the trim search at code 32 of offset_seed3, which ends 1.16 mV wide on the extracted slice, before its core run; the core's margins there are from the bench at 6bc70d0, which ran the core first and held the whole cells. The bit-error rate at fs_hot is set by the read-1 tail: the core's mean read-1 margin there is 136.4 mV, and the minimum read stack's current spreads by 11%, 28.8 mV rms of the 260.6 mV swing, so the tail lies 4.7 sigmas out and the stretch row misses. With its terms from the one-slice read bench, whose two-gate row driver raised the RWL about 0.1 ns earlier and whose VREF carried no other slice's threshold switch, the model had agreed with that bench within 5.35% at tt but missed the core's read-1 margin by 37% (doc/failures.md, Read-path model).
+The slices hold a threshold from 2.0 mV below the ladder's tap (ss_cold) to 16.3 mV above it, nearer VDD (ff_hot); the tap is 112.5 mV below VDD at tt, 101.3 mV at 1.62 V and 123.8 mV at 1.98 V. The bit-error rate is set by the read-1 tail at fs_hot and ss_cold: at fs_hot the core's mean read-1 margin is 150.3 mV and the minimum read stack's current spreads by 11%, 27.6 mV rms of the 250.1 mV swing, so the tail lies 5.4 sigmas out, and the stretch row misses at both corners. With its terms from the one-slice read bench, whose two-gate row driver raised the RWL about 0.1 ns earlier and whose VREF carried no other slice's threshold switch, the model had agreed with that bench within 5.35% at tt but missed the core's read-1 margin by 37% (doc/failures.md, Read-path model).
+
+## Trim span in the core
+
+benches/core_trim.py measures the trim span on the read path as the core builds it (ridge_sense/core_trim.py): the core deck of the read-path model, with every cell holding 0, row 0 read in every cycle, D low and the trim codes held from the start, 63, 32 and 0 in turn along the row, so that six slices sit at code 63 and five at each of the others, all 16 on the ladder. A current sink on each RBL stands in for the read stack: it flows while RWL0 and PCHB are up and stops as SAE starts to rise, so the RBL holds still through the decision. Nine reads at no sink let VREF and the codes settle; one read at 30 uA gives each column's drop per microampere; then a successive approximation of 10 bits sets each column's drop over 0 to 320 mV, one bit a read. A column's trip is RBL minus TH at the SAE instant, halfway between its nearest read decided 1 and its nearest decided 0, and must be bracketed within 1 mV; the span is the smaller sign of the codes' mean trips, as the one-slice trim bench takes it. The bench also prints the threshold the slices hold below VDD and SAE's 10 to 90% rise. It runs once a corner, 8 to 10 minutes of one core.
+
+The project row trim_span_core holds it to the specification's 60 mV at the five locked corners. Figures from the clean-clone CI run of f655dcc, which equal those of `signoff sim` on the design of a258279:
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| span_mv (project row, at least 60 mV) | 84.02 | 82.57 | 72.11 | 62.43 | 69.15 |
+| Threshold held below VDD (mV) | 106.13 | 103.84 | 107.95 | 101.19 | 94.84 |
+| Ladder tap below VDD (mV) | 112.5 | 101.3 | 123.8 | 101.3 | 101.3 |
+| SAE 10 to 90% rise (ps) | 594.6 | 822.2 | 511.7 | 839.1 | 609.2 |
+
+Every slice at a code gives the same trip within its bracket, since the core's schematic gives the 16 slices the same wire loads. The one-slice trim bench stands the other 15 slices in as capacitors and has none of their threshold switches on VREF, so it gives about 2 mV more span at sf_cold (the results table). How the core came to meet the row is in doc/failures.md (Sense slice, SAE chain and ladder).
 
 ## Set-up
 
@@ -170,7 +187,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | rtl/ | ridge_cal.sv and its d_cosim wrapper, built into a library by Verilator, and its testbenches in rtl/bench/ |
 | flow/ | The OpenROAD flow of ridge_cal, its configuration and SDC |
 | benches/ | ngspice decks and command benches; macro.sp and write_race.sp are typed out by the scripts beside them |
-| ridge_sense/ | Measurement code: SNM, write margin, trip-point searches, the read-path model and the core's read path for it |
+| ridge_sense/ | Measurement code: SNM, write margin, trip-point searches, the read-path model, and the core's read path for it and for the trim search on the core |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | layout/ | The drawn sense slice (klayout.db), its PNG script and the finger merge of its extraction |
 | signoff/ | The configurations, the locked limits, the pending list and the corner crossings |
@@ -206,14 +223,14 @@ The first full pattern ran 71 cycles and took 19.5 minutes of CPU at tt. To shor
 
 ## CI run time
 
-The clean-clone CI run of 214ce85 took 60.4 minutes on 8 cores with nothing else running: the spec check 44.0 minutes, the three planted faults 15.4 minutes, signoff/sense_slice.toml and the plots under a minute. That of 7ff30a8, before the model bench ran the core's read path, took 49.7 minutes, and the schematic slice's runs took 48 to 57 minutes (fb24611, 2686f30, ff02a0d), against the 30 minutes that the specification aims for.
+The clean-clone CI run of f655dcc took 90.7 minutes on 8 cores with nothing else running: the spec check 67.9 minutes, the three planted faults 21.5 minutes, signoff/sense_slice.toml and the plots under a minute. That of 214ce85 took 60.4 minutes (spec 44.0, faults 15.4): since then the core trim bench adds five core runs of 8 to 10 minutes, which wait for memory until the macro runs end, and the planted fault on the SAE chain, which has its row at every corner now, runs the model bench with its core run at five corners. That of 7ff30a8, before the model bench ran the core's read path, took 49.7 minutes, and the schematic slice's runs took 48 to 57 minutes (fb24611, 2686f30, ff02a0d), against the 30 minutes that the specification aims for.
 
 The five macro runs set the length. Each is one transient of about 4,400 transistors over 67 cycles. With the schematic slice it took 21.8 minutes of one core at tt on its own (11,157 time points, 2,556 of them rejected, 48,590 Newton iterations; `rusage` appended to the macro deck of an earlier CI run). With the extracted slice a run at tt took 23.3 minutes on its own and one at ss_cold 25.8 to 26.8 minutes (first drawing), and the five took 29.5 to 35.0 minutes each beside the other benches in the run of ff0c67a, sf_cold longest. The macro's time-out is 60 minutes, 1.7 times that. While they run, the 60 offset samples share the other three cores at about 2 minutes each. The benches that follow need about 12 minutes more, so on this floor plan and pattern the run cannot come within 30 minutes on 8 cores.
 
 What has been cut so far:
 
-- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in that of ff02a0d, and 1.5 minutes at tt on its own. Its core read path adds 5 to 7 minutes a corner. That run holds 3.4 GB and waits for the memory while the five macro runs hold 4.4 GB each, so it starts once they end, and the planted fault on the SAE chain runs it again at four corners.
-- The trim bench's first cycle at each code only sets the push, since the enable lines' step reaches TH through the restore at that decision. A search then takes up to 16 cycles, with each push chosen from the last cycle that followed the same two decisions, so a drifting input is tracked instead of searched again.
+- The model bench sweeps the read stack on its own and takes the 30 unselected cells' leakage from a separate operating point. A corner took 3.6 to 4.7 minutes in the CI run of 5d182f7 and 2.8 to 4.5 minutes in that of ff02a0d, and 1.5 minutes at tt on its own. Its core read path adds 5 to 10 minutes a corner. That run holds 3.4 GB and waits for the memory while the five macro runs hold 4.4 GB each, so it starts once they end, as the core trim bench's runs do, and the planted fault on the SAE chain runs it again at five corners.
+- The trim bench's first cycle at each code only sets the push, since the enable lines' step reaches TH through the restore at that decision. A search then takes up to 20 cycles, with each push chosen from the last cycle that followed the same two decisions, so a drifting input is tracked instead of searched again.
 - The offset bench stops the untrimmed search, which is only reported, at 0.8 mV and starts the trimmed one 3 mV out, 31 to 33 cycles a sample instead of 34.
 - ngspice's device bypass took a fifth off a slice bench but stopped latches from resolving at sf_cold, so it is not used (doc/failures.md, Simulation time).
 - Looser Newton tolerances took 4% off the macro at tt, a larger trtol nothing, and Gear integration made it a third slower, so the macro's options stay as they are (doc/failures.md, Simulation time).
