@@ -17,11 +17,11 @@ def main():
     try:
         found, column_trips, rise = core_trim.run(vdd, header, netlist, folder, ROOT)
         table = core_trim.by_code(column_trips)
+        means = core_trim.code_means(column_trips)
         span = core_trim.span_mv(column_trips)
         low, high = core_trim.span_pairs_mv(column_trips)
     except (core_deck.CoreError, core_trim.TrimError) as error:
         sys.exit(f"core_trim: {error}")
-    means = {code: sum(values) / len(values) for code, values in table.items()}
     for code in core_trim.PATTERN:
         print(f"code {code}: trips {', '.join(f'{value:.2f}' for value in table[code])} mV, mean {means[code]:.2f}",
               file=sys.stderr)

@@ -215,18 +215,20 @@ class CoreError(RuntimeError):
     """A core run that gave no usable figure."""
 
 
-def _fields(text):
+def fields(text, error=CoreError):
+    """{name: value} from a log line's name and number pairs; error is raised for a garbled pair or a
+    value that is not a finite number."""
     words = text.split()
     if len(words) % 2:
-        raise CoreError(f"garbled line: {text!r}")
+        raise error(f"garbled line: {text!r}")
     found = {}
     for name, value in zip(words[0::2], words[1::2]):
         try:
             found[name] = float(value)
         except ValueError:
-            raise CoreError(f"{name} is not a number: {value!r}") from None
+            raise error(f"{name} is not a number: {value!r}") from None
         if not math.isfinite(found[name]):
-            raise CoreError(f"{name} is not finite: {value!r}")
+            raise error(f"{name} is not finite: {value!r}")
     return found
 
 
@@ -240,7 +242,7 @@ def figures(log, vdd):
         if not match:
             continue
         kind, rest = match.groups()
-        found = _fields(rest)
+        found = fields(rest)
         read = int(found.pop("read"))
         if kind == "timing":
             timing[read] = found

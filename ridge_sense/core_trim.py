@@ -11,7 +11,6 @@ nearest read decided 1 and the nearest decided 0; the span is the smaller sign o
 mean trips, as the trim bench takes it on one slice.
 """
 
-import math
 import re
 
 from ridge_sense import core_deck, sense_deck, trip
@@ -35,7 +34,7 @@ STOP_AFTER_RISE_NS = 3.0  # CLK has fallen, the RBL is precharged again and the 
 GATE_WIDTH = 0.02
 
 TRIM_LINE = re.compile(r"^trim read (\d+) column (\d+) (.*)$")
-EDGE_LINE = re.compile(r"^trim edge sae_rise_ps (\S+)$")
+EDGE_LINE = re.compile(r"^trim edge (sae_rise_ps \S+)$")
 
 
 class TrimError(RuntimeError):
@@ -148,21 +147,6 @@ end
     return text
 
 
-def _fields(text):
-    words = text.split()
-    if len(words) % 2:
-        raise TrimError(f"garbled line: {text!r}")
-    found = {}
-    for name, value in zip(words[0::2], words[1::2]):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise TrimError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(found[name]):
-            raise TrimError(f"{name} is not finite: {value!r}")
-    return found
-
-
 def reads(log):
     """{(read, column): {amp, dd, decision, held}} from the log's trim lines."""
     found = {}
@@ -173,7 +157,7 @@ def reads(log):
         key = (int(match[1]), int(match[2]))
         if key in found:
             raise TrimError(f"read {key[0]} of column {key[1]} twice")
-        found[key] = _fields(match[3])
+        found[key] = core_deck.fields(match[3], TrimError)
     wanted = [PROBE_READ - 1, PROBE_READ] + list(sar_reads())
     missing = [f"{read}/{column}" for read in wanted for column in range(COLUMNS) if (read, column) not in found]
     if missing:
@@ -206,10 +190,15 @@ def by_code(column_trips):
     return table
 
 
+def code_means(column_trips):
+    """{code: mean trip of its columns in mV}"""
+    return {code: sum(values) / len(values) for code, values in by_code(column_trips).items()}
+
+
 def span_mv(column_trips):
     """The smaller sign of the codes' mean trips: code 63 above code 32, code 32 above code 0."""
-    table = {code: sum(values) / len(values) for code, values in by_code(column_trips).items()}
-    return min(table[TOP] - table[MID], table[MID] - table[BOTTOM])
+    means = code_means(column_trips)
+    return min(means[TOP] - means[MID], means[MID] - means[BOTTOM])
 
 
 def span_pairs_mv(column_trips):
@@ -224,7 +213,7 @@ def sae_rise_ps(log):
     values = [match[1] for match in map(EDGE_LINE.match, (line.strip() for line in log.splitlines())) if match]
     if len(values) != 1:
         raise TrimError(f"{len(values)} SAE edge lines, not one")
-    value = _fields(f"sae_rise_ps {values[0]}")["sae_rise_ps"]
+    value = core_deck.fields(values[0], TrimError)["sae_rise_ps"]
     if not 0 < value < 5000:
         raise TrimError(f"an SAE rise of {value} ps")
     return value
