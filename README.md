@@ -155,7 +155,7 @@ The slices hold a threshold from 2.0 mV below the ladder's tap (ss_cold) to 16.3
 
 ## Trim span in the core
 
-benches/core_trim.py measures the trim span on the read path as the core builds it (ridge_sense/core_trim.py): the core deck of the read-path model, with every cell holding 0, row 0 read in every cycle, D low and the trim codes held from the start, 63, 32 and 0 in turn along the row, so that six slices sit at code 63 and five at each of the others, all 16 on the ladder. A current sink on each RBL stands in for the read stack: it flows while RWL0 and PCHB are up and stops as SAE starts to rise, so the RBL holds still through the decision. Nine reads at no sink let VREF and the codes settle; one read at 30 uA gives each column's drop per microampere; then a successive approximation of 10 bits sets each column's drop over 0 to 320 mV, one bit a read. A column's trip is RBL minus TH at the SAE instant, halfway between its nearest read decided 1 and its nearest decided 0, and must be bracketed within 1 mV; the span is the smaller sign of the codes' mean trips, as the one-slice trim bench takes it. The bench also prints the threshold the slices hold below VDD and SAE's 10 to 90% rise. It runs once a corner, 8 to 10 minutes of one core.
+benches/core_trim.py measures the trim span on the read path as the core builds it (ridge_sense/core_trim.py): the core deck of the read-path model, with every cell holding 0, row 0 read in every cycle, D low and the trim codes held from the start, 63, 32 and 0 in turn along the row, so that six slices sit at code 63 and five at each of the others, all 16 extracted slices on the ladder, with every other block from its schematic. A current sink on each RBL stands in for the read stack: it flows while RWL0 and PCHB are up and stops as SAE starts to rise, so the RBL holds still through the decision. Nine reads at no sink let VREF and the codes settle; one read at 30 uA gives each column's drop per microampere; then a successive approximation of 10 bits sets each column's drop over 0 to 320 mV, one bit a read. A column's trip is RBL minus TH at the SAE instant, halfway between its nearest read decided 1 and its nearest decided 0, and must be bracketed within 1 mV; the span is the smaller sign of the codes' mean trips, as the one-slice trim bench takes it. The bench also prints the threshold the slices hold below VDD and SAE's 10 to 90% rise. It runs once a corner, 8 to 10 minutes of one core.
 
 The project row trim_span_core holds it to the specification's 60 mV at the five locked corners. Figures from the clean-clone CI run of f655dcc, which equal those of `signoff sim` on the design of a258279:
 

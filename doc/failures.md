@@ -41,7 +41,7 @@ Each failure met while building ridge-sense, with its cause and the fix that wen
 - **SAE pulse too short.** A 0.15 ns pulse never let Q capture. Fix: a 14-stage loaded pulse chain.
 - **Calibration inputs not restored.** SAE fell about 1.2 ns after CLK, the calibration switch closed mid-decision and the reset was slow, leaving 15 to 80 mV between RBL and TH, and the search ran to code 63. Fix: SAE is gated by CLK and the switches wait four gates after SAE falls.
 - **Slow VREF wake.** 1 pF of decoupling plus the 16 threshold capacitors left 11.4 mV of error 8 cycles after SLEEP fell. Fix: 0.2 pF of decoupling and 1.75 kOhm ladder units.
-- **Trim span 58.8 mV at sf_cold in the core.** The one-slice trim bench gave 61.51 mV at sf_cold, but the read path as the core builds it (benches/core_trim.py, all 16 extracted slices on the ladder, codes held from the start) gave 58.79 mV (`signoff sim` of core_trim at sf_cold, ac035eb). Two causes. The 16 threshold switches kick VREF up as they open and down as they close, when VREF carries the 16 threshold capacitors and recovers through the 4.9 kOhm tap too slowly for the low phase, so the slices held a threshold 128.0 mV below VDD where the tap is 101.3 mV below, and the input pair had less overdrive. And SAE on 16 extracted latches rose more slowly than on the one slice with 15 capacitors, and the trim span follows the SAE edge. The one-slice bench has neither: its VREF carries one switch. Each change below was tried on a scratch copy of the tree, with `signoff sim` of core_trim at sf_cold:
+- **Trim span 58.8 mV at sf_cold in the core.** The one-slice trim bench gave 61.51 mV at sf_cold, but the read path as the core builds it (benches/core_trim.py, all 16 extracted slices on the ladder, codes held from the start) gave 58.79 mV (`signoff sim` of core_trim at sf_cold, ac035eb). Two causes. The 16 threshold switches kick VREF up as they open and down as they close, when VREF carries the 16 threshold capacitors and recovers through the 4.9 kOhm tap too slowly for the low phase, so the slices held a threshold 128.0 mV below VDD where the tap is 101.3 mV below, and the input pair had less overdrive. And SAE on 16 extracted latches rose more slowly than on the one slice with 15 capacitors, and the trim span follows the SAE edge. The one-slice bench has neither: its VREF carries one switch. Each change below was tried on a scratch copy of the tree, with `signoff sim` of core_trim at sf_cold (extracted slices, every other block from its schematic):
 
   | Change | Span at sf_cold | Threshold held below VDD |
   |---|---|---|
